@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# _run.py: files and log lines of one signoff run
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("error: SIGNOFF_DIR is not set, so there is no run to read")
+    return pathlib.Path(folder)
+
+
+def log_values(folder, key):
+    """Values echoed by the deck as 'key index value' or 'key value'."""
+    path = folder / "run.log"
+    if not path.is_file():
+        sys.exit(f"error: {path} is missing")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words or words[0] != key:
+            continue
+        try:
+            if len(words) == 3:
+                values[int(words[1])] = float(words[2])
+            elif len(words) == 2:
+                values[None] = float(words[1])
+            else:
+                raise ValueError
+        except ValueError:
+            sys.exit(f"error: unreadable line in {path}: {line!r}")
+    if not values:
+        sys.exit(f"error: {path} has no '{key}' line")
+    return values
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,150 @@
+=========================
+Pocna channel plan review
+=========================
+
+1 Scope
+=======
+
+The channel plan was reviewed against the specification before design work
+began. Each finding below was worked out as a concrete failing case by hand
+calculation. The table gives the case, its severity, the fix taken into the
+design (or the reason for none) and the bench or run that shows it. Findings
+R1 to R15 come from the first two rounds. S1 and S2 come from a later reading
+of the plan and the specification, in which nothing was simulated.
+
+2 Findings
+==========
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 70 C one minimum p+ diffusion leaks more than a 4 TOhm pseudo-resistor
+       device conducts. Wells on the middle node bridge OUT to X, an NMOS switch
+       pulls current out of X, and a wide replica leaks more than the DAC sinks.
+     - Blocks fHP trim and noise at ff_hot
+     - Pseudo-resistors and fast-settle switches are PMOS in one n-well at VCM.
+       No NMOS diffusion touches X or T. The pseudo-resistor and replica devices
+       are standard pfet_01v8, because the LVT device conducts 8 pS at zero VSG.
+     - trim bench at ff_hot: fHP at codes 0, 4 and 15, net DC current into X,
+       VCM - VPR
+   * - R2
+     - The feedback pseudo-resistor's noise refers to the input as
+       4kT/(R (2 pi f C1)^2), 4.5 uV differential from 1 Hz at 27 C, seven times
+       the first estimate.
+     - Leaves 0.7 uV of margin on the noise row at ff_hot, and puts the 5 uV
+       stretch row out of reach
+     - Noise budget redone, trimmed fHP held near 1 Hz, OTA noise held to
+       3.3 uV
+     - trim bench .noise at tt and ff_hot with each device's contribution
+   * - R3
+     - ngspice's .noise gives junctions no shot noise. A contacted X diffusion at
+       70 C would add about 17 uV in silicon.
+     - Silicon can miss the noise row while .noise passes it
+     - The trim post adds 4kT G0 of every junction on X from the operating point
+       and prints it as noise_junction_uvrms beside noise_uvrms
+     - trim bench at tt and ff_hot
+   * - R4
+     - The NMOS folded sinks' flicker noise was left out. At 40 um2 each they add
+       9.8 uV at ff_hot.
+     - Blocks the noise row
+     - Sinks sized for flicker, every folding and top device in the budget
+     - per-device .noise contributions at ff_hot
+   * - R5
+     - The output branch sources 1.5 uA, while 8 mVpp at 1 kHz needs 3.6 uA into
+       2.5 pF.
+     - Fails the THD stretch row
+     - 4 uA in each output branch
+     - thd bench, peak_load_current_ua
+   * - R6
+     - The host keeps sourcing 1 uA into IBIAS in power-down. With a PMOS
+       isolation switch it flows into VDD.
+     - idd_pd is invalid and the pin is overstressed
+     - IBIAS is steered to VSS through an NMOS that is on while EN is low. The
+       host source has its own supply in every bench.
+     - supply bench, v_ibias_pd_v and idd_pd_na at ff_hot
+   * - R7
+     - The input present when fast-settle opens is frozen on C1 and moves the
+       baseline by 115 times that sample.
+     - Blocks wake_baseline unless the stimulus is defined
+     - The wake bench releases pd on a clock edge and its sine crosses zero at
+       the fast-settle edge. kT/C on 3.2 pF (about 8 mV rms in silicon) is
+       stated in the datasheet.
+     - wake bench; ``make wake-release`` records the run with the sine started
+       at release
+   * - R8
+     - VPR parked at VCM settles for seconds after power-down.
+     - Degrades wake-up, no row sees it
+     - Superseded by R15
+     - fHP settling runs after 10 ms and 1 s sleeps, outside CI (not built yet)
+   * - R9
+     - Capacitance from X to OUT adds to the 20 fF of feedback, 0.42 dB for each
+       fF.
+     - Can fail core_gain once extracted
+     - Cb budgeted at 0.3 fF, C3 units and OUT routes kept away from X plates
+     - extracted core, C(XP,OUTN) and ac at ss_cold (layout not drawn yet)
+   * - R10
+     - A linear model cannot record the 50 mV electrode step, which drives
+       5.75 V of differential output.
+     - The 10 s record would be wrong
+     - The model clips at the swing limits and its pseudo-resistor follows the
+       DC sweep of pocna_pseudores
+     - 20 ms transistor transient of the step against the model (model not
+       built yet)
+   * - R11
+     - A wide, short replica does not track the 0.42 um pseudo-resistor devices.
+       K ranges from 51 to 217 over the corners.
+     - Blocks fhp_trimmed at ss_cold
+     - The replica is built from the pseudo-resistor's own unit device
+     - benches/blocks/pseudores_tt.sp at three corners, g Vt K / I_rep
+   * - R12
+     - A single-finger replica drain leaks as much as it conducts at 70 C.
+     - With R13, blocks fhp_trimmed at ff_hot
+     - Drains on VPR are few, long and between gate fingers, with under 10% of
+       the replica current in junction leakage at 70 C
+     - trim bench at ff_hot, junction currents on VPR
+   * - R13
+     - A middle node between two straight gates keeps 0.42 um of field edge,
+       0.68 pS at 70 C, which forces noisier devices.
+     - Blocks noise at ff_hot
+     - M is an island enclosed by the gates, with no field edge
+     - trim bench at ff_hot, G_M from the operating point
+   * - R14
+     - Junctions on X and M multiply the OTA offset by 8 to 15 at 70 C, and the
+       output drifts through the wake fit window.
+     - Likely blocks wake_baseline_mismatch at ff_hot
+     - X enclosed by its gate as well as M
+     - wake bench at ff_hot with its mismatch samples
+   * - R15
+     - With realistic replica currents VPR settles slowly whatever its
+       power-down state, and a VPR parked low leaves fHP near 490 Hz in the
+       fit window at ss_cold.
+     - Degrades wake_gain margin at ss_cold
+     - VPR is held at VCM while fast-settle is closed, so the pseudo-resistors
+       are off when it opens and VPR then falls at the DAC current
+     - wake bench at ss_cold; settling runs outside CI (not built yet)
+   * - S1
+     - A trim search that changes the code with alterparam and reset may draw
+       new mismatch at every code, so the code nearest 1 Hz could come from
+       another die.
+     - Would invalidate fhp_trimmed_mismatch
+     - The trim bench changes the code with alter on the trim sources, with no
+       reset. Its post checks that an input device's threshold is the same at
+       all 16 codes and fails otherwise.
+     - trim bench, every mismatch sample
+   * - S2
+     - Noise, bandwidth and gain with mismatch have no run on the extracted
+       core. A drawn middle node with field edge would raise the noise at
+       ff_hot to about 7.5 uV while the schematic reports 6.3 uV.
+     - Could sign off a layout that misses the noise row
+     - When the core is drawn, its configuration carries the noise, bandwidth
+       and mismatch-gain rows, run on the channel with the extracted core
+     - pocna_core configuration (not built yet, listed in signoff/pending)
