@@ -14,9 +14,9 @@ def run_folder():
     return pathlib.Path(folder)
 
 
-def log_values(folder, key):
-    """Values echoed by the deck as 'key index value' or 'key value'."""
-    path = folder / "run.log"
+def log_values(folder, key, log="run.log"):
+    """Values echoed by a deck as 'key index value' or 'key value'."""
+    path = folder / log
     if not path.is_file():
         sys.exit(f"error: {path} is missing")
     values = {}

@@ -24,11 +24,11 @@ rpd    pds   pd    1k
 cpd    pd    0     20f
 vlo    lo    0     0
 
-* settle[5:0] MSB first, 8
+* settle[5:0] MSB first, 8. One threshold, so that no X reaches the clock.
 aadc   [clk pd lo lo vddd lo lo lo] [dclk dpd ds5 ds4 ds3 ds2 ds1 ds0]  tolevel
 aseq   [dclk dpd ds5 ds4 ds3 ds2 ds1 ds0] [den dfs drdy]  sequencer
 adac   [den dfs drdy] [en_o fs_o ready]  toanalog
-.model tolevel   adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
+.model tolevel   adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pocna_wake.vvp"]
 .model toanalog  dac_bridge(out_low=0 out_high={vddd} t_rise=10n t_fall=10n)
 ren    en_o  en    1k

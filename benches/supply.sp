@@ -54,12 +54,11 @@ xcln   outn  0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 save vdd#branch ibias
 tran 0.1u 1m 0 1u
 let idd = -vdd#branch
-meas tran idd_active_ua avg idd from=200u to=300u
-meas tran idd_pd_na avg idd from=900u to=1m
+meas tran idd_active avg idd from=200u to=300u
+meas tran idd_pd avg idd from=900u to=1m
 meas tran v_ibias_pd_v avg v(ibias) from=900u to=1m
-let idd_active_ua = idd_active_ua*1e6
-let idd_pd_na = idd_pd_na*1e9
-echo "idd_active_ua = $&idd_active_ua"
-echo "idd_pd_na = $&idd_pd_na"
+let idd_active_ua = idd_active*1e6
+let idd_pd_na = idd_pd*1e9
+print idd_active_ua idd_pd_na
 .endc
 .end

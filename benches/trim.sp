@@ -53,26 +53,33 @@ xcln   outn  0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn vdd
+
 op
 let supply = v(vdd)
 set vsup = "$&supply"
-let code = 0
-while code < 16
-  let level0 = $vsup*(code - 2*floor(code/2))
-  let level1 = $vsup*(floor(code/2) - 2*floor(code/4))
-  let level2 = $vsup*(floor(code/4) - 2*floor(code/8))
-  let level3 = $vsup*floor(code/8)
+
+* junctions on each X node at the operating point, for the shot-noise
+* estimate: the drains on X in full, the middle node M at a quarter
+let gxp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
+let gxn = @m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfn.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
+echo "trim_gx 0 $&gxp"
+echo "trim_gx 1 $&gxn"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level0 = $vsup*($code - 2*floor($code/2))
+  let level1 = $vsup*(floor($code/2) - 2*floor($code/4))
+  let level2 = $vsup*(floor($code/4) - 2*floor($code/8))
+  let level3 = $vsup*floor($code/8)
   alter vt0 dc = $&level0
   alter vt1 dc = $&level1
   alter vt2 dc = $&level2
   alter vt3 dc = $&level3
-  ac dec 20 0.01 1k
+  ac dec 20 0.001 1k
   let gain = v(outp) - v(outn)
-  wrdata trim_ac_{$&code}.txt gain
+  wrdata trim_ac_{$code}.txt gain
   noise v(outp,outn) vin dec 20 1 10k
-  echo "trim_noise $&code $&inoise_total"
-  let code = code + 1
+  echo "trim_noise $code $&inoise_total"
+  let vth = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vth]
+  echo "trim_vth $code $&vth"
 end
 .endc
 .end

@@ -16,7 +16,6 @@ ihost  host  ibias 1u
 *---- Sequencer ----------------------------------------------------------------
 * 100 kHz clock. pd is released at 105 us, on a falling edge, so en rises at
 * 120 us and fast-settle opens at 200 us with settle = 8.
-.param sine_phase = -72
 vclk   clks  0     pulse(0 {vddd} 0 10n 10n 4.99u 10u)
 rclk   clks  clk   1k
 cclk   clk   0     20f
@@ -26,20 +25,21 @@ cpd    pd    0     20f
 vhi    hi    0     {vddd}
 vlo    lo    0     0
 
-* settle[5:0] MSB first, 8
+* settle[5:0] MSB first, 8. The bridge has one threshold: a band between two
+* would pass X on each edge, and 0 to X to 1 is two rising edges in Verilog.
 aadc   [clk pd lo lo hi lo lo lo] [dclk dpd ds5 ds4 ds3 ds2 ds1 ds0]  tolevel
 aseq   [dclk dpd ds5 ds4 ds3 ds2 ds1 ds0] [den dfs drdy]  sequencer
 adac   [den dfs drdy] [en_o fs_o ready]  toanalog
-.model tolevel   adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n)
+.model tolevel   adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pocna_wake.vvp"]
 .model toanalog  dac_bridge(out_low=0 out_high={vddd} t_rise=10n t_fall=10n)
 
-* The overrides hold the channel awake for the operating point and the AC
-* run, and are zero in the transient.
-venov  en_o enr   dc 0
-ren    enr   en    1k
-vfsov  fs_o fsr   dc 0
-rfs    fsr   fs    1k
+*---- Control inputs ------------------------------------------------------------
+* The sequencer's outputs reach EN and FS through 1 kOhm. The post's awake
+* reference run replaces the sequencer section above with fixed levels on
+* en_o and fs_o, and keeps everything else of this deck.
+rens   en_o  en    1k
+rfss   fs_o  fs    1k
 
 *---- Trim ---------------------------------------------------------------------
 vt0    t0s   0     0
@@ -54,6 +54,7 @@ rt3    t3s   trim3 10k
 *---- Electrodes ---------------------------------------------------------------
 * 1 mVpp differential at 1 kHz. The default phase puts a zero crossing at the
 * fast-settle edge, because the input present there is frozen on C1.
+.param sine_phase = -72
 vin    vd    0     dc 0 ac 1 sin(0 0.5m 1k 0 0 {sine_phase})
 einp   ep    0     vd 0 0.5
 einn   en_   0     vd 0 -0.5
@@ -72,29 +73,20 @@ xclp   outp  0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xcln   outn  0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 *---- Analysis -----------------------------------------------------------------
+* Icarus runs once per ngspice process, so this deck holds one analysis: the
+* transient from power-down through release. Its start is the transient's own
+* operating point with pd high. The awake operating point and the 1 kHz AC
+* gain come from the post's reference run on the same die.
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn vd en fs ready vddd
-
-* awake operating point and 1 kHz gain
-op
-let logic = v(vddd)
-set vlogic = "$&logic"
-alter venov dc = $vlogic
-alter vfsov dc = -$vlogic
-op
-let vod = v(outp) - v(outn)
-echo "wake_op_vod $&vod"
-ac lin 1 1k 1k
-let gain = db(v(outp) - v(outn))
-echo "wake_ac_gain_db $&gain"
-
-* release from power-down
-alter venov dc = 0
-alter vfsov dc = 0
+save outp outn vd en fs ready
 tran 0.5u 1.4m 0 1u
 let vout = v(outp) - v(outn)
 wrdata wake_tran.txt vout vd en fs ready
+let dvto_m2 = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let dvto_m3 = @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto]
+echo "wake_delvto 2 $&dvto_m2"
+echo "wake_delvto 3 $&dvto_m3"
 .endc
 .end

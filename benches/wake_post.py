@@ -1,7 +1,17 @@
 # ------------------------------------------------------------------------------
 # wake_post.py: gain and baseline after release from power-down
 # ------------------------------------------------------------------------------
+#
+# Icarus runs once in an ngspice process, so the wake deck holds only the
+# transient. This post makes the awake reference from the same run's deck:
+# the sequencer section gives way to fixed levels (EN high, FS low), the
+# analysis to an operating point and a 1 kHz AC run, and nothing else
+# changes, so the devices draw the same mismatch. The post checks that by
+# comparing the input pair's threshold shifts between the two runs.
 
+import os
+import re
+import subprocess
 import sys
 
 import numpy as np
@@ -11,6 +21,30 @@ from pocna import MeasurementError, fit_tone, gain_db, read_wrdata
 
 RELEASE = 105e-6
 WINDOW = (RELEASE + 0.25e-3, RELEASE + 1.25e-3)
+
+# The elements of the wake deck's sequencer section, and its models.
+SEQUENCER = ["vclk", "rclk", "cclk", "vpd", "rpd", "cpd", "vhi", "vlo",
+             "aadc", "aseq", "adac", "tolevel", "sequencer", "toanalog"]
+
+AWAKE_LEVELS = """* the sequencer replaced by the awake levels
+ven_o  en_o  0     {vddd}
+vfs_o  fs_o  0     0
+vrdy   ready 0     0
+"""
+
+AWAKE_ANALYSIS = """.control
+op
+let vod = v(outp) - v(outn)
+echo "wake_op_vod $&vod"
+ac lin 1 1k 1k
+let gain = db(v(outp) - v(outn))
+echo "wake_ac_gain_db $&gain"
+let dvto_m2 = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let dvto_m3 = @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto]
+echo "wake_delvto 2 $&dvto_m2"
+echo "wake_delvto 3 $&dvto_m3"
+.endc
+"""
 
 
 def first_crossing(time, signal, level, rising):
@@ -23,9 +57,59 @@ def first_crossing(time, signal, level, rising):
     return float(time[edges[0]])
 
 
+def awake_deck(deck):
+    """The wake deck with the awake levels in place of the sequencer."""
+    lines = deck.splitlines()
+    controls = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(controls) != 1 or len(ends) != 1 or ends[0] < controls[0]:
+        sys.exit("error: run.sp needs one .control block")
+    kept, found = [], []
+    for line in lines[:controls[0]]:
+        words = line.lower().split()
+        name = words[1] if words[:1] == [".model"] and len(words) > 1 else \
+            (words[0] if words else "")
+        if name in SEQUENCER:
+            found.append(name)
+        else:
+            kept.append(line)
+    if sorted(found) != sorted(SEQUENCER):
+        sys.exit(f"error: run.sp does not hold the sequencer elements once each: {found}")
+    text = "\n".join(kept + AWAKE_LEVELS.splitlines() + AWAKE_ANALYSIS.splitlines()
+                     + lines[ends[0] + 1:]) + "\n"
+    if re.search(r"d_cosim", text):
+        sys.exit("error: the awake reference deck still holds the sequencer")
+    return text
+
+
+def run_awake_reference(folder):
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        sys.exit(f"error: {deck} is missing")
+    (folder / "awake.sp").write_text(awake_deck(deck.read_text()))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "awake.sp", "-o", "awake.log"], cwd=folder,
+                            env=env, stdin=subprocess.DEVNULL, capture_output=True,
+                            text=True)
+    log = (folder / "awake.log").read_text(errors="replace") if \
+        (folder / "awake.log").is_file() else ""
+    errors = [line for line in log.splitlines() + result.stderr.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        sys.exit(f"error: the awake reference run failed (exit {result.returncode}): "
+                 + "; ".join(errors[:3]))
+
+
 folder = run_folder()
-vod_operating_point = log_values(folder, "wake_op_vod")[None]
-ac_gain_db = log_values(folder, "wake_ac_gain_db")[None]
+run_awake_reference(folder)
+
+# Both runs must simulate the same die.
+tran_shift = log_values(folder, "wake_delvto")
+awake_shift = log_values(folder, "wake_delvto", "awake.log")
+if tran_shift != awake_shift:
+    sys.exit(f"error: the awake reference drew other mismatch: {awake_shift} against {tran_shift}")
+vod_operating_point = log_values(folder, "wake_op_vod", "awake.log")[None]
+ac_gain_db = log_values(folder, "wake_ac_gain_db", "awake.log")[None]
 
 try:
     data = read_wrdata(folder / "wake_tran.txt", vectors=["vout", "vd", "en", "fs", "ready"],

@@ -8,3 +8,87 @@ Pocna design notes
 Each design failure met on the way is kept here with its cause and its fix.
 The run that showed it is named where one was kept.
 
+Amplifier (pocna_ota, pocna_cmfb, pocna_bias)
+---------------------------------------------
+
+Block runs are ``benches/blocks/amp_tt.sp`` at tt unless a corner is named.
+
+* **Input gm short of the budget.** The LVT input pair at 6 uA reaches a
+  gm/ID of about 23 /V in weak inversion, so gm stops near 138 uS however
+  wide it is drawn. Cause: the budget's gm assumed a higher gm/ID than the
+  device gives. Fix: the noise budget was redone with 138 uS, and the input
+  length was set to 0.45 um to keep the open-loop gain at 74.8 dB.
+* **Mirrors off ratio.** Mirrors built from devices of different widths did
+  not copy in the ratio of their widths, because the kit bins its models by
+  width. Fix: every mirror is made of identical unit instances, PMOS at
+  W = 7 um or more.
+* **CMFB pair off balance.** The two halves of the CMFB pair ran at different
+  VSD, which moved the output common mode. Fix: a diode-connected dump device
+  evens the drain voltages.
+* **Common-mode loop margin.** The common-mode phase margin was 44 degrees.
+  Fix: a 3.6 pF MIM capacitor from each output to VCMFB raised it to 62
+  degrees, with fLP still near 22 kHz.
+* **Sink flicker noise.** The NMOS folded sinks dominated the flicker noise.
+  Fix: 10.4 kOhm source degeneration and W/L = 100/10.
+* **Top-source noise.** The PMOS top sources added noise through the shared
+  bias line. Fix: 0.15 V of source degeneration, and a separate reference,
+  VBP2, for VCM, VBNC and IGB.
+* **Gain lost at low output.** The output cascode left the low output device
+  in triode. Fix: the fold node sits at 0.23 V and the NMOS cascode is
+  40/5.
+* **Model error at ss.** At ss the kit's model of an NMOS of W = 0.42 um and
+  L = 20 um stops the run with a negative channel-length-modulation
+  parameter. Fix: W = 0.5 um.
+* **CMFB range.** The CMFB loses grip beyond about 0.25 V of differential
+  swing on each side, with a 19 mV shift of the common mode at ss. The
+  8 mVpp input of the thd bench (0.46 V differential) stays inside it.
+* **Output slew in the plan.** The plan's slew requirement for the output
+  branch (R5) is 3.6 nA for 8 mVpp at 1 kHz into 2.5 pF, not 3.6 uA: the
+  1000-fold slip is noted in the review table. The 4 uA branches stand.
+
+Pseudo-resistors and gate bias (pocna_pseudores, pocna_gatebias)
+----------------------------------------------------------------
+
+* **THD of the feedback pseudo-resistor.** The thd bench at tt gave 7.55 %
+  for 8 mVpp at 1 kHz against the 1 % stretch row. Cause: the pseudo-resistor
+  between OUT and X sees the whole output swing of about 0.23 V on each side.
+  Its current grows as exp(V / n Vt), to about 6 pA at the peaks, against
+  29 pA through the 20 fF of feedback, so it distorts the feedback. At code
+  0, where VPR is highest and the device conducts least, THD falls to 1.23 %,
+  which confirms the cause. Possible fix, not yet tried: split each
+  pseudo-resistor into a series stack of two back-to-back pairs with the same
+  total resistance, so that each device sees half the swing.
+  The row is a stretch row and stays unmet.
+
+Benches
+-------
+
+* **Trim search on different dies.** A trim loop that changes the code with
+  alterparam and reset could draw new mismatch at every code. Fix: the trim
+  bench drives TRIM[3:0] from sources stepped with alter, and its post fails
+  if an input device's threshold differs between codes.
+* **ngspice control language.** A ``save`` list made the later ``noise``
+  analysis fail, and a ``while`` loop with a vector counter could not build
+  file names. Fix: the trim bench saves everything and loops with
+  ``foreach``, writing ``trim_ac_{$code}.txt``.
+* **Duplicate instance names.** The wake bench had two resistors named
+  ``ren`` (electrode and EN input); ngspice kept one silently. Fix: the EN
+  and FS input resistors are ``rens`` and ``rfss``.
+* **A figure printed twice.** The supply bench printed each current twice
+  under one name, once from ``meas`` and once from ``echo``. Fix: the
+  measures carry their own names and the bench prints each figure once.
+* **Icarus runs once in an ngspice process.** The wake deck first ran an
+  operating point, an AC run and the transient in one process. Every analysis
+  sets the d_cosim instance up again, and libvvp refuses a second run ("This
+  VVP simulation has already run and can not be reused"), so the later
+  analyses saw a sequencer with no ports, and one of seven runs hung in the
+  co-simulation's thread hand-over. Fix: the wake deck holds the transient
+  alone. Its post runs the awake reference (operating point and 1 kHz AC) on
+  the same deck with the sequencer replaced by fixed levels, and fails unless
+  both runs give the input pair the same threshold shifts.
+* **Two rising edges per clock.** The wake run first showed EN one clock
+  early and FS after four clocks instead of eight. Cause: the adc_bridge had
+  a band between in_low and in_high in which it passes X, and Verilog takes
+  both 0 to X and X to 1 as rising edges. Found by printing the sequencer's
+  inputs from a copy of the RTL in co-simulation. Fix: one threshold at half
+  of VDDD in the wake and startup benches.
