@@ -58,12 +58,6 @@ op
 let supply = v(vdd)
 set vsup = "$&supply"
 
-* junctions on each X node at the operating point, for the shot-noise
-* estimate: the drains on X in full, the middle node M at a quarter
-let gxp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
-let gxn = @m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfn.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
-echo "trim_gx 0 $&gxp"
-echo "trim_gx 1 $&gxn"
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level0 = $vsup*($code - 2*floor($code/2))
   let level1 = $vsup*(floor($code/2) - 2*floor($code/4))
@@ -73,13 +67,53 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt1 dc = $&level1
   alter vt2 dc = $&level2
   alter vt3 dc = $&level3
+  op
+
+  * The operating point of this code. Junction conductance on each X node
+  * for the shot-noise estimate: the drains on X in full, the middle node
+  * M at a quarter (it reaches X through one device of the pair).
+  let gxp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
+  let gxn = @m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfn.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
+  echo "trim_gxp $code $&gxp"
+  echo "trim_gxn $code $&gxn"
+  * Junction current from the n-well into XP, and the DC drop that it makes
+  * across the feedback pseudo-resistor
+  let ixp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let vxo = v(xdut.xcore.xp) - v(outn)
+  echo "trim_ixp $code $&ixp"
+  echo "trim_vxp_out $code $&vxo"
+  * Gate bias: VCM - VPR, the DAC current, and the junctions on VPR other
+  * than the 128 replica drains, which the show lines give one unit of
+  let vsg = v(xdut.vcm) - v(xdut.vpr)
+  let idac = @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
+  let jvpr = @m.xdut.xgate.xmpk.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  echo "trim_vcm_vpr $code $&vsg"
+  echo "trim_idac $code $&idac"
+  echo "trim_jvpr $code $&jvpr"
+  echo "trim_replica_unit_begin $code"
+  show m.xdut.xgate.xxr[0].msky130_fd_pr__pfet_01v8 : ibd
+  echo "trim_replica_unit_end $code"
+  * Channel conductance of each feedback pair, MA and MB in series, for the
+  * estimate of its channel noise, which .noise all but leaves out
+  let gpp = 1/(1/@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gds] + 1/@m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gds])
+  let gpn = 1/(1/@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gds] + 1/@m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_01v8[gds])
+  echo "trim_gpp $code $&gpp"
+  echo "trim_gpn $code $&gpn"
+  * G_M: junction conductance on the middle node of the feedback pair
+  let gm = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gbs]
+  echo "trim_gm $code $&gm"
+
   ac dec 20 0.001 1k
   let gain = v(outp) - v(outn)
   wrdata trim_ac_{$code}.txt gain
-  noise v(outp,outn) vin dec 20 1 10k
+
+  * Noise with each device's share, integrated over 1 Hz to 10 kHz
+  noise v(outp,outn) vin dec 20 1 10k 1
   echo "trim_noise $code $&inoise_total"
-  let vth = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vth]
-  echo "trim_vth $code $&vth"
+  print all > trim_noise_{$code}.txt
+  * One die over all codes: an input device's mismatch shift must not move
+  let dvto = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  echo "trim_delvto $code $&dvto"
 end
 .endc
 .end

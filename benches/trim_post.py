@@ -16,6 +16,74 @@ DEFAULT_CODE = 4
 C1 = 2.3e-12
 BOLTZMANN = 1.380649e-23
 
+# Output noise groups, by the instance path of each contribution
+NOISE_GROUPS = [
+    ("input_pair", ("xdut.xcore.xota.xm2.", "xdut.xcore.xota.xm3.")),
+    ("ota_other", ("xdut.xcore.xota.",)),
+    ("cmfb", ("xdut.xcore.xcmfb.",)),
+    ("feedback_pr", ("xdut.xcore.xrfp.", "xdut.xcore.xrfn.")),
+    ("tee_pr", ("xdut.xcore.xrtp.", "xdut.xcore.xrtn.")),
+    ("bias", ("xdut.xbias.",)),
+    ("gate_bias", ("xdut.xgate.",)),
+    ("electrodes", ("rep", "ren")),
+]
+
+
+def replica_unit_junction(folder):
+    """ibd of one replica unit at each code, from the deck's show lines."""
+    lines = (folder / "run.log").read_text(errors="replace").splitlines()
+    values, code = {}, None
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["trim_replica_unit_begin"] and len(words) == 2:
+            code = int(words[1])
+        elif words[:1] == ["trim_replica_unit_end"]:
+            if code is not None and code not in values:
+                sys.exit(f"error: the show lines of code {code} hold no ibd")
+            code = None
+        elif code is not None and words[:1] == ["ibd"] and len(words) == 2:
+            try:
+                values[code] = float(words[1])
+            except ValueError:
+                sys.exit(f"error: unreadable replica line {line!r}")
+    return values
+
+
+def noise_shares(path):
+    """Share of the output noise power of each group, from one noise2 print."""
+    if not path.is_file():
+        sys.exit(f"error: {path} is missing")
+    power, total = {}, None
+    for line in path.read_text(errors="replace").splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if not name.startswith("onoise_total"):
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            sys.exit(f"error: unreadable noise line {line!r}")
+        if name == "onoise_total":
+            total = number ** 2
+            continue
+        power[name[len("onoise_total") + 1:]] = number ** 2
+    # A device's total, not one of its generators: a generator's name is its
+    # device's name with a suffix (.id, .1overf, _thermal, ...).
+    names = set(power)
+    power = {device: value for device, value in power.items()
+             if not any(device[:i] in names for i, char in enumerate(device) if char in "._")}
+    if not total:
+        sys.exit(f"error: {path} has no onoise_total")
+    shares = {group: 0.0 for group, _ in NOISE_GROUPS}
+    shares["other"] = 0.0
+    for device, value in power.items():
+        path_name = device[2:] if device.startswith("m.") else device
+        group = next((group for group, prefixes in NOISE_GROUPS
+                      if path_name.startswith(prefixes)), "other")
+        shares[group] += 100 * value / total
+    return shares
+
+
 folder = run_folder()
 
 # ---- fHP of every code -------------------------------------------------------
@@ -34,13 +102,12 @@ if not fhp:
     sys.exit("error: no trim code gives an fHP inside the sweep")
 
 # ---- One die across the codes ------------------------------------------------
-# alter changes only the trim sources, so every device must keep its threshold.
-thresholds = log_values(folder, "trim_vth")
-if sorted(thresholds) != list(CODES):
-    sys.exit(f"error: thresholds were logged for codes {sorted(thresholds)}")
-spread = max(thresholds.values()) - min(thresholds.values())
-if spread > 1e-9:
-    sys.exit(f"error: an input device's threshold moved by {spread:.3g} V across the codes, "
+# alter changes only the trim sources, so no device may change its mismatch.
+shifts = log_values(folder, "trim_delvto")
+if sorted(shifts) != list(CODES):
+    sys.exit(f"error: mismatch shifts were logged for codes {sorted(shifts)}")
+if len(set(shifts.values())) != 1:
+    sys.exit("error: an input device's mismatch shift differs between codes, "
              "so the codes were not simulated on one die")
 
 # ---- Chosen code and its noise -----------------------------------------------
@@ -49,12 +116,27 @@ noise = log_values(folder, "trim_noise")
 if chosen.key not in noise:
     sys.exit(f"error: no noise was logged for code {chosen.key}")
 
-# Junction shot noise that .noise leaves out: 4kT G0 on each X node, referred
-# to the input through C1 and integrated from 1 Hz to 10 kHz, both sides.
+# Two sources that .noise leaves out, both white currents into each X node,
+# referred to the input through C1 and integrated from 1 Hz to 10 kHz, both
+# sides: the junctions' shot noise, 4kT G0 of every junction on X (R3), and
+# the channel noise of the feedback pair, 4kT G of its channel at VDS = 0,
+# which the kit's model gives at a small part of its thermal value.
 temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-junction = log_values(folder, "trim_gx")
-junction_power = sum(4 * BOLTZMANN * temperature * conductance / (2 * math.pi * C1) ** 2
-                     * (1 / 1.0 - 1 / 1e4) for conductance in junction.values())
+
+
+def input_power(keys):
+    power = 0.0
+    for key in keys:
+        conductance = log_values(folder, key).get(chosen.key)
+        if conductance is None:
+            sys.exit(f"error: no {key} line for code {chosen.key}")
+        power += 4 * BOLTZMANN * temperature * abs(conductance) / (2 * math.pi * C1) ** 2 \
+            * (1 / 1.0 - 1 / 1e4)
+    return power
+
+
+junction_power = input_power(("trim_gxp", "trim_gxn"))
+channel_power = input_power(("trim_gpp", "trim_gpn"))
 
 report("fhp_hz", chosen.value)
 report("trim_code", chosen.key)
@@ -66,3 +148,28 @@ for code in (0, 15):
 report("noise_uvrms", 1e6 * noise[chosen.key])
 report("noise_junction_uvrms", 1e6 * math.sqrt(junction_power))
 report("noise_with_junctions_uvrms", 1e6 * math.sqrt(noise[chosen.key] ** 2 + junction_power))
+report("noise_pr_channel_uvrms", 1e6 * math.sqrt(channel_power))
+report("noise_estimated_uvrms",
+       1e6 * math.sqrt(noise[chosen.key] ** 2 + junction_power + channel_power))
+
+# ---- Leakage on X, M and VPR at codes 0, default and 15 ----------------------
+REPLICAS = 128
+replica_junction = replica_unit_junction(folder)
+for code in (0, DEFAULT_CODE, 15):
+    values = {key: log_values(folder, key).get(code) for key in
+              ("trim_ixp", "trim_vxp_out", "trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_gm")}
+    missing = [key for key, value in values.items() if value is None]
+    if missing or code not in replica_junction:
+        sys.exit(f"error: code {code} has no {', '.join(missing) or 'replica junction'} line")
+    vpr_junction = values["trim_jvpr"] + REPLICAS * replica_junction[code]
+    report(f"x_junction_current_code{code}_fa", 1e15 * values["trim_ixp"])
+    report(f"x_minus_out_code{code}_mv", 1e3 * values["trim_vxp_out"])
+    report(f"vcm_minus_vpr_code{code}_v", values["trim_vcm_vpr"])
+    report(f"vpr_dac_current_code{code}_pa", 1e12 * values["trim_idac"])
+    report(f"vpr_junction_current_code{code}_pa", 1e12 * vpr_junction)
+    report(f"vpr_junction_share_code{code}_pct", 100 * abs(vpr_junction / values["trim_idac"]))
+    report(f"m_junction_conductance_code{code}_ps", 1e12 * values["trim_gm"])
+
+# ---- Each block's share of the noise at the chosen code ----------------------
+for group, share in noise_shares(folder / f"trim_noise_{chosen.key}.txt").items():
+    report(f"noise_share_{group}_pct", share)

@@ -74,14 +74,16 @@ xcln   outn  0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 *---- Analysis -----------------------------------------------------------------
 * Icarus runs once per ngspice process, so this deck holds one analysis: the
-* transient from power-down through release. Its start is the transient's own
-* operating point with pd high. The awake operating point and the 1 kHz AC
-* gain come from the post's reference run on the same die.
+* transient from power-down through release. Power-down has no operating
+* point (the outputs and VCM float), so the idle state comes from the
+* transient itself: every node starts at zero with the supplies up and pd
+* high, and settles for 105 us before release. The awake operating point
+* and the 1 kHz AC gain come from the post's reference run on the same die.
 .control
 set wr_singlescale
 set wr_vecnames
 save outp outn vd en fs ready
-tran 0.5u 1.4m 0 1u
+tran 0.5u 1.4m 0 1u uic
 let vout = v(outp) - v(outn)
 wrdata wake_tran.txt vout vd en fs ready
 let dvto_m2 = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]

@@ -43,6 +43,12 @@ let dvto_m2 = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let dvto_m3 = @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto]
 echo "wake_delvto 2 $&dvto_m2"
 echo "wake_delvto 3 $&dvto_m3"
+* offset gain: the output's DC shift for 1 mV more threshold on one input
+let dvto_step = dvto_m2 + 1e-3
+alter @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&dvto_step
+op
+let vod_step = v(outp) - v(outn)
+echo "wake_op_vod_step $&vod_step"
 .endc
 """
 
@@ -133,6 +139,8 @@ report("gain_error_db", abs(fit_gain_db - ac_gain_db))
 report("baseline_error_mv", 1e3 * baseline_error)
 report("ac_gain_db", ac_gain_db)
 report("vod_operating_point_mv", 1e3 * vod_operating_point)
+report("offset_gain", abs(log_values(folder, "wake_op_vod_step", "awake.log")[None]
+                          - vod_operating_point) / 1e-3)
 report("baseline_drift_mv", 1e3 * tone.drift * 2 * half_span)
 report("en_rise_us", 1e6 * (first_crossing(time, data.vector("en"), logic_high / 2, True) - RELEASE))
 report("fs_fall_us", 1e6 * (first_crossing(time, data.vector("fs"), logic_high / 2, False) - RELEASE))

@@ -49,16 +49,20 @@ Block runs are ``benches/blocks/amp_tt.sp`` at tt unless a corner is named.
 Pseudo-resistors and gate bias (pocna_pseudores, pocna_gatebias)
 ----------------------------------------------------------------
 
-* **THD of the feedback pseudo-resistor.** The thd bench at tt gave 7.55 %
-  for 8 mVpp at 1 kHz against the 1 % stretch row. Cause: the pseudo-resistor
-  between OUT and X sees the whole output swing of about 0.23 V on each side.
-  Its current grows as exp(V / n Vt), to about 6 pA at the peaks, against
-  29 pA through the 20 fF of feedback, so it distorts the feedback. At code
-  0, where VPR is highest and the device conducts least, THD falls to 1.23 %,
-  which confirms the cause. Possible fix, not yet tried: split each
-  pseudo-resistor into a series stack of two back-to-back pairs with the same
-  total resistance, so that each device sees half the swing.
-  The row is a stretch row and stays unmet.
+* **THD of the feedback pseudo-resistor.** The thd bench gave 7.55 % at tt,
+  9.93 % at ss_cold and 5.05 % at ff_hot (schematic, ``signoff sim`` of the
+  thd bench at each corner) for 8 mVpp at 1 kHz, against the 1 % stretch
+  row. Cause: the gates of the pseudo-resistor between OUT and X sit at the
+  fixed VPR, so the output swing of about 0.23 V on each side adds directly
+  to the VSG of the device whose source is at OUT. Its current grows as
+  exp(VSG / n Vt), to about 6 pA at the peaks against 29 pA through the
+  20 fF of feedback, and distorts the feedback. At code 0, where the devices
+  conduct least, THD falls to 1.23 % at tt, which confirms the cause.
+  Splitting the device into a series stack with its gates still at VPR would
+  not help much, since the outer device keeps most of the VSG swing. The fix
+  would be a gate that follows its source (capacitively coupled or driven by
+  a follower), a change of the architecture that needs its own review. The
+  row is a stretch row and stays unmet, with these figures.
 
 Benches
 -------
