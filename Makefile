@@ -33,6 +33,43 @@ build: netlist rtl
 tt: build
 	signoff sim signoff/pocna.toml wake --corner tt --samples 0
 
+# ---- Recorded runs outside CI ------------------------------------------------
+# R7 of the design review: the wake bench with the sine started at release
+# (a zero crossing at release, not at the fast-settle edge). The baseline row
+# is expected to miss here; the record keeps the figures whatever they are.
+.PHONY: wake-release replica blocks
+wake-release: build
+	@mkdir -p doc/runs
+	{ echo "# make wake-release: signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), schematic"; \
+	  signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8 2>&1; \
+	  echo "# exit status $$?"; } > doc/runs/wake-release.txt
+	@cat doc/runs/wake-release.txt
+
+# R11: the replica against the pseudo-resistor it biases, at the three
+# corners. No row uses the bench, so signoff run leaves it out.
+replica: build
+	@mkdir -p doc/runs
+	{ echo "# make replica: benches/replica.sp through signoff sim at tt, ss_cold and ff_hot"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), schematic"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/pocna.toml replica --corner $$corner --samples 0 2>&1; \
+	    echo "# $$corner: exit status $$?"; \
+	  done; } > doc/runs/replica.txt
+	@cat doc/runs/replica.txt
+
+# Block benches used while designing, at tt, each in its own folder
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+blocks: build
+	@status=0; for deck in $(BLOCK_BENCHES); do \
+	  name=$$(basename $$deck .sp); mkdir -p build/blocks/$$name; \
+	  cp $$deck build/blocks/$$name/; \
+	  ( cd benches/blocks && OMP_NUM_THREADS=1 ngspice -b $$name.sp -o ../../build/blocks/$$name/run.log ) \
+	    || status=1; \
+	  if grep -qi "error" build/blocks/$$name/run.log; then status=1; fi; \
+	  echo "$$name: build/blocks/$$name/run.log"; \
+	done; exit $$status
+
 # ---- Tests and sign-off ------------------------------------------------------
 # Every configuration in signoff/ runs whole. OPEN (all failures pending) exits
 # 0, FAIL and ERROR do not.

@@ -114,6 +114,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * One die over all codes: an input device's mismatch shift must not move
   let dvto = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
   echo "trim_delvto $code $&dvto"
+  * Each code's plots take about 250 MB; all that is needed is written above.
+  destroy all
 end
 .endc
 .end
