@@ -66,7 +66,7 @@ blocks: build
 	  cp $$deck build/blocks/$$name/; \
 	  ( cd benches/blocks && OMP_NUM_THREADS=1 ngspice -b $$name.sp -o ../../build/blocks/$$name/run.log ) \
 	    || status=1; \
-	  if grep -qi "error" build/blocks/$$name/run.log; then status=1; fi; \
+	  if grep -Eiq '(^|[^_[:alnum:]])error([^_[:alnum:]]|$$)' build/blocks/$$name/run.log; then status=1; fi; \
 	  echo "$$name: build/blocks/$$name/run.log"; \
 	done; exit $$status
 

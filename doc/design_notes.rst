@@ -96,3 +96,29 @@ Benches
   both 0 to X and X to 1 as rising edges. Found by printing the sequencer's
   inputs from a copy of the RTL in co-simulation. Fix: one threshold at half
   of VDDD in the wake and startup benches.
+* **Pseudo-resistor noise missing from .noise.** The trim bench's .noise
+  gave the feedback pseudo-resistors 0.03 % of the channel noise at tt,
+  against the 4.5 uV that 4kT/R on the 20 fF feedback gives by hand (design
+  review R2). One pair of pseudo-resistor devices at code 4 with 20 fF
+  across it gave 5.39 uV/sqrt(Hz) at 0.1 Hz from .noise, against
+  358 uV/sqrt(Hz) from 4kT R for the pair's 7.75 TOhm, 66 times less
+  (schematic, ``make blocks``, ``benches/blocks/pseudores_tt.sp`` at tt).
+  Cause: as run here, ngspice's .noise with the kit's BSIM4 model gives
+  these devices, far below threshold at zero VDS, much less channel noise
+  than 4kT times their conductance; the cause inside the model was not
+  traced. Fix: the trim post adds the channel noise 4kT G of each
+  pseudo-resistor from the operating point, referred to the input, and
+  prints it as noise_pr_channel_uvrms with the total noise_estimated_uvrms.
+  At ff_hot that total is 7.04 uV against the 7 uV of the noise row
+  (schematic, signoff run of signoff/pocna.toml on 2026-12-24), which
+  stays on the pending list as noise_estimate.
+* **Trim search out of memory.** Thirteen trim runs at once (signoff run
+  starts the corners and mismatch samples side by side) took about 4 GB
+  each, since every code kept its AC and noise plots, and the kernel stopped
+  some of them. Fix: the trim deck writes each code's figures and then
+  frees its plots with ``destroy all``, which holds one run near 0.9 GB.
+* **Node voltages read as AC vectors.** After an ``ac`` analysis, ``v(node)``
+  in the replica and trim control blocks returned the complex AC vector of
+  the current plot, not the DC voltage, and the posts read nonsense. Fix:
+  each deck runs ``op`` and reads node voltages in that plot, with ``let``
+  copies taken before the next analysis.

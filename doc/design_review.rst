@@ -34,8 +34,11 @@ The findings are listed in the table below.
      - Pseudo-resistors and fast-settle switches are PMOS in one n-well at VCM.
        No NMOS diffusion touches X or T. The pseudo-resistor and replica devices
        are standard pfet_01v8, because the LVT device conducts 8 pS at zero VSG.
-     - trim bench at ff_hot: fHP at codes 0, 4 and 15, net DC current into X,
-       VCM - VPR
+     - trim bench at tt, ss_cold and ff_hot: fhp_code{0,4,15}_hz,
+       x_junction_current_code{0,4,15}_fa (net junction current into X),
+       vcm_minus_vpr_code{0,4,15}_v. Signoff run of signoff/pocna.toml,
+       schematic: fHP 0.29 to 3.45 Hz from code 0 to 15 at ff_hot, junction
+       current into X near 3.6e-6 fA
    * - R2
      - The feedback pseudo-resistor's noise refers to the input as
        4kT/(R (2 pi f C1)^2), 4.5 uV differential from 1 Hz at 27 C, seven times
@@ -44,25 +47,36 @@ The findings are listed in the table below.
        stretch row out of reach
      - Noise budget redone, trimmed fHP held near 1 Hz, OTA noise held to
        3.3 uV
-     - trim bench .noise at tt and ff_hot with each device's contribution
+     - trim bench at tt and ff_hot: noise_share_{group}_pct from each
+       device's .noise contribution, and noise_pr_channel_uvrms, the
+       pseudo-resistors' channel noise that .noise leaves out (design notes).
+       Signoff run of signoff/pocna.toml, schematic: 4.77 uV at tt and
+       4.72 uV at ff_hot; the total estimate noise_estimated_uvrms is 7.04 uV
+       at ff_hot, listed as noise_estimate in signoff/pending
    * - R3
      - ngspice's .noise gives junctions no shot noise. A contacted X diffusion at
        70 C would add about 17 uV in silicon.
      - Silicon can miss the noise row while .noise passes it
      - The trim post adds 4kT G0 of every junction on X from the operating point
        and prints it as noise_junction_uvrms beside noise_uvrms
-     - trim bench at tt and ff_hot
+     - trim bench at all three corners, noise_junction_uvrms: 0.02 uV at tt
+       and ff_hot (signoff run of signoff/pocna.toml, schematic), since X and
+       M carry no contacted diffusion
    * - R4
      - The NMOS folded sinks' flicker noise was left out. At 40 um2 each they add
        9.8 uV at ff_hot.
      - Blocks the noise row
      - Sinks sized for flicker, every folding and top device in the budget
-     - per-device .noise contributions at ff_hot
+     - trim bench, noise_share_{group}_pct at tt and ff_hot: the input pair
+       49 % and the rest of the OTA 23 % at tt, 47 % and 28 % at ff_hot
+       (signoff run of signoff/pocna.toml, schematic)
    * - R5
      - The output branch sources 1.5 uA, while 8 mVpp at 1 kHz needs 3.6 uA into
        2.5 pF.
-     - Fails the THD stretch row
-     - 4 uA in each output branch
+     - None: the need is 3.6 nA, not 3.6 uA (a slip of 1000 in the plan, see
+       the design notes). The THD stretch row misses for another cause, the
+       feedback pseudo-resistor's VSG swing (design notes).
+     - 4 uA in each output branch kept
      - thd bench, peak_load_current_ua
    * - R6
      - The host keeps sourcing 1 uA into IBIAS in power-down. With a PMOS
@@ -70,7 +84,9 @@ The findings are listed in the table below.
      - idd_pd is invalid and the pin is overstressed
      - IBIAS is steered to VSS through an NMOS that is on while EN is low. The
        host source has its own supply in every bench.
-     - supply bench, v_ibias_pd_v and idd_pd_na at ff_hot
+     - supply bench at all three corners, v_ibias_pd_v and idd_pd_na:
+       idd_pd 0.26 nA at ff_hot (signoff run of signoff/pocna.toml,
+       schematic)
    * - R7
      - The input present when fast-settle opens is frozen on C1 and moves the
        baseline by 115 times that sample.
@@ -79,7 +95,8 @@ The findings are listed in the table below.
        the fast-settle edge. kT/C on 3.2 pF (about 8 mV rms in silicon) is
        stated in the datasheet.
      - wake bench; ``make wake-release`` records the run with the sine started
-       at release
+       at release in doc/runs/wake-release.txt: baseline error 31.2 mV
+       against 10 mV at tt, as this finding predicts
    * - R8
      - VPR parked at VCM settles for seconds after power-down.
      - Degrades wake-up, no row sees it
@@ -104,25 +121,34 @@ The findings are listed in the table below.
        K ranges from 51 to 217 over the corners.
      - Blocks fhp_trimmed at ss_cold
      - The replica is built from the pseudo-resistor's own unit device
-     - benches/blocks/pseudores_tt.sp at three corners, g Vt K / I_rep
+     - ``make replica`` (benches/replica.sp at tt, ss_cold and ff_hot,
+       recorded in doc/runs/replica.txt): tracking ratio 0.71 at tt, 0.69 at
+       ss_cold and 0.74 to 0.76 at ff_hot, the same at codes 0, 4 and 15
    * - R12
      - A single-finger replica drain leaks as much as it conducts at 70 C.
      - With R13, blocks fhp_trimmed at ff_hot
      - Drains on VPR are few, long and between gate fingers, with under 10% of
        the replica current in junction leakage at 70 C
-     - trim bench at ff_hot, junction currents on VPR
+     - trim bench at all three corners, vpr_junction_share_code{0,4,15}_pct:
+       at most 0.04 % (signoff run of signoff/pocna.toml, schematic)
    * - R13
      - A middle node between two straight gates keeps 0.42 um of field edge,
        0.68 pS at 70 C, which forces noisier devices.
      - Blocks noise at ff_hot
      - M is an island enclosed by the gates, with no field edge
-     - trim bench at ff_hot, G_M from the operating point
+     - trim bench at ff_hot, m_junction_conductance_code{0,4,15}_ps from the
+       operating point: 2e-6 pS, no more than the 1e-18 S gmin that the
+       model adds to each of the two junctions on M (signoff run of
+       signoff/pocna.toml, schematic)
    * - R14
      - Junctions on X and M multiply the OTA offset by 8 to 15 at 70 C, and the
        output drifts through the wake fit window.
      - Likely blocks wake_baseline_mismatch at ff_hot
      - X enclosed by its gate as well as M
-     - wake bench at ff_hot with its mismatch samples
+     - wake bench at ff_hot, offset_gain 0.91; its six mismatch samples at
+       tt, wake_baseline_mismatch at most 3.55 mV against 10 mV (signoff run
+       of signoff/pocna.toml, schematic). Mismatch samples at ff_hot are not
+       run.
    * - R15
      - With realistic replica currents VPR settles slowly whatever its
        power-down state, and a VPR parked low leaves fHP near 490 Hz in the

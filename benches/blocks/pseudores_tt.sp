@@ -29,6 +29,13 @@ vb    b    0  0.7
 vfsb  fsb  0  {vdd}
 xpr   a b vpr fsb vcm  pocna_pseudores
 
+* A second pair with the 20 fF of feedback across it, for .noise: node n sees
+* the pair's noise current on 20 fF, so below its corner the noise voltage of
+* n is sqrt(4kT R_pair) if .noise gives the devices their channel noise.
+* onoise_spectrum is already a density in V/sqrt(Hz).
+xprn  n b vpr fsb vcm  pocna_pseudores
+cn    n 0  20f
+
 * One replica unit on a copy of VPR, to read the per-unit current and
 * junction leakage without loading VPR.
 evpr   vprc  0  vpr  0  1
@@ -79,6 +86,23 @@ foreach code 0 4 15
   echo "r_pair_code{$code}_ohm = $&rpair"
   echo "fhp_code{$code}_hz = $&fhp"
 end
+
+* ---- Noise of the pair at code 4 against 4kT R_pair ---------------------------
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = vsup
+alter vtrim3 dc = 0
+ac lin 1 1m 1m
+let rpair4 = 1/real(i(vb))
+set rpair4 = $&rpair4
+noise v(n) va lin 2 0.1 0.2
+setplot previous
+let sim_density = onoise_spectrum[0]
+let kt4_density = sqrt(4*1.380649e-23*(273.15 + 27)*$rpair4)
+let density_ratio = kt4_density/sim_density
+echo "noise_density_code4_v_per_rthz = $&sim_density"
+echo "kt4r_density_code4_v_per_rthz = $&kt4_density"
+echo "kt4r_over_noise_code4 = $&density_ratio"
 
 * ---- Fast-settle switch closed -----------------------------------------------
 alter vfsb dc = 0

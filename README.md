@@ -17,13 +17,39 @@ Pocna is one channel of a band-pass neural recording amplifier for SKY130, built
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run, `signoff run signoff/pocna.toml` (the sign-off of `make test`) on 2026-12-24, on the schematic: the leaf netlists from xschem with kit devices and estimated wire loads, the sequencer acting through ngspice's d_cosim in the wake bench. No layout is drawn, so there is no extracted figure yet, and the Verilog-A model is not built, so there is no model figure. Corners are tt (1.8 V, 27 C), ss_cold and ff_hot; mismatch rows run 10 samples at tt (gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`.
+
+| Row | Limit | Worst | At | Range | Status |
+|---|---|---|---|---|---|
+| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.742 dB | ff_hot | 40.742 to 40.884 | met |
+| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.716 dB | ff_hot sample 7 | 40.716 to 40.925 | met |
+| Upper -3 dB corner | at least 6 kHz | 21.95 kHz | ff_hot | 21.95 to 22.59 kHz | met |
+| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.940 Hz | ff_hot | 0.940 to 0.982 | met |
+| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.929 Hz | tt sample 4 | 0.929 to 1.127 | met |
+| fHP at the default code, before trim (stretch) | none | | | 0.836 to 1.172 Hz; mismatch 0.699 to 1.406 | measured |
+| Input noise, 1 Hz to 10 kHz, .noise | at most 7 uVrms | 5.22 uVrms | ff_hot | 3.87 to 5.22 | met |
+| Input noise at typical (stretch) | at most 5 uVrms | 4.36 uVrms | tt | | met |
+| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 40.889 dB | tt | | met |
+| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 40.805 dB | ff_hot | 40.805 to 40.908 | met |
+| Baseline after release | at most 10 mV | 0.011 mV | ff_hot | 0.006 to 0.011 | met |
+| Baseline after release, mismatch | at most 10 mV | 3.55 mV | tt sample 4 | 1.37 to 3.55 | met |
+| Gain after release against AC | at most 0.5 dB | 0.063 dB | ff_hot | 0.006 to 0.063 | met |
+| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 9.93 % | ss_cold | 5.05 to 9.93 | missed |
+| Active supply current | at most 24 uA | 22.93 uA | tt | | met |
+| Power-down supply current | at most 50 nA | 0.26 nA | ff_hot | | met |
+| Differential phase margin | at least 60 deg | 91.6 deg | ss_cold | 91.6 to 92.3 | met |
+| Common-mode phase margin | at least 45 deg | 62.6 deg | ss_cold | 62.6 to 64.9 | met |
+| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.49 mV | ss_cold | 1.71 to 2.49 | met |
+| Model gain against transistors | at most 0.3 dB | | | | pending: no model |
+| Sequencer bench, reset, route, setup, hold | | | | | pending: not built |
+
+Two figures stand beside the table. The noise row is met by .noise, but .noise leaves out most of the pseudo-resistors' channel noise (doc/design_notes.rst); the trim bench's estimate with it added is 7.04 uVrms at ff_hot against 7 uVrms (same run, noise_estimated_uvrms), on the pending list as noise_estimate. THD is a stretch row and misses for the cause given in the design notes. Runs outside sign-off are recorded in doc/runs/: `make wake-release` (baseline 31.2 mV when the sine starts at release, design review R7) and `make replica` (design review R11).
 
 ## Use
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog, Python 3 with numpy and scipy, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Set up and run the channel at tt:
+Set up (the measurement package and its test tools), then netlist, build and run the channel at tt:
 
     python3 -m pip install -e ".[test]"
     make
@@ -32,7 +58,15 @@ The test command, which CI runs, is:
 
     make test
 
-It netlists the leaf schematics, builds the sequencer, runs the unit tests of the measurement package and then `signoff run` on every configuration in `signoff/`.
+It netlists the leaf schematics, builds the sequencer, runs the unit tests of the measurement package, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
+
+Runs outside CI, whose results are kept in doc/runs/ or build/:
+
+| Target | What it runs |
+|---|---|
+| `make wake-release` | the wake bench at tt with the sine started at release (design review R7), recorded in doc/runs/wake-release.txt |
+| `make replica` | the replica against the pseudo-resistor at tt, ss_cold and ff_hot (design review R11), recorded in doc/runs/replica.txt |
+| `make blocks` | the block benches in benches/blocks/ at tt, logs in build/blocks/ |
 
 ## Layout of the repository
 
