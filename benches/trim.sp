@@ -50,6 +50,11 @@ xcln   outn  0  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 *---- Analysis -----------------------------------------------------------------
 * Every code is simulated on the same die: alter changes the trim sources
 * without a reset, so no mismatch is drawn again between codes.
+* Without a starting point for the DAC diode, ngspice's op at code 0 and
+* ss_cold stops on a false solution with VPR at VCM and the DAC branch out of
+* balance by 20 pA. The post checks the balance at every code.
+.nodeset v(xdut.xgate.p)={vdd - 0.6}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -89,6 +94,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let jvpr = @m.xdut.xgate.xmpk.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[ibd]
   echo "trim_vcm_vpr $code $&vsg"
   echo "trim_idac $code $&idac"
+  * XMC is fully on, so SC is VPR and the drain junction of the sink XMO
+  * draws from VPR as well
+  let isink = @m.xdut.xgate.xmo.msky130_fd_pr__nfet_01v8[id]
+  let jsc = @m.xdut.xgate.xmo.msky130_fd_pr__nfet_01v8[ibd]
+  echo "trim_isink $code $&isink"
+  echo "trim_jsc $code $&jsc"
   echo "trim_jvpr $code $&jvpr"
   echo "trim_replica_unit_begin $code"
   show m.xdut.xgate.xxr[0].msky130_fd_pr__pfet_01v8 : ibd

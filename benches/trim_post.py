@@ -77,7 +77,8 @@ def noise_shares(path):
     shares = {group: 0.0 for group, _ in NOISE_GROUPS}
     shares["other"] = 0.0
     for device, value in power.items():
-        path_name = device[2:] if device.startswith("m.") else device
+        # Kit devices are subcircuits: "m." or "r." leads their instance path
+        path_name = device[2:] if device[1:2] == "." else device
         group = next((group for group, prefixes in NOISE_GROUPS
                       if path_name.startswith(prefixes)), "other")
         shares[group] += 100 * value / total
@@ -138,6 +139,20 @@ def input_power(keys):
 junction_power = input_power(("trim_gxp", "trim_gxn"))
 channel_power = input_power(("trim_gpp", "trim_gpn"))
 
+# ---- Operating point of the gate bias at every code ---------------------------
+# In a true operating point the DAC cascode carries what its sink and the
+# sink's drain junction take; a false one leaves VPR at VCM with the two apart.
+cascode = log_values(folder, "trim_idac")
+sink = log_values(folder, "trim_isink")
+sink_junction = log_values(folder, "trim_jsc")
+for code in CODES:
+    if code not in cascode or code not in sink or code not in sink_junction:
+        sys.exit(f"error: code {code} has no DAC branch currents")
+    taken = sink[code] - sink_junction[code]
+    if abs(cascode[code] - taken) > 0.1 * abs(cascode[code]):
+        sys.exit(f"error: the operating point at code {code} is false: the DAC cascode "
+                 f"carries {cascode[code]:.3g} A and its sink takes {taken:.3g} A")
+
 report("fhp_hz", chosen.value)
 report("trim_code", chosen.key)
 if DEFAULT_CODE in fhp:
@@ -157,16 +172,18 @@ REPLICAS = 128
 replica_junction = replica_unit_junction(folder)
 for code in (0, DEFAULT_CODE, 15):
     values = {key: log_values(folder, key).get(code) for key in
-              ("trim_ixp", "trim_vxp_out", "trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_gm")}
+              ("trim_ixp", "trim_vxp_out", "trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_jsc",
+               "trim_gm")}
     missing = [key for key, value in values.items() if value is None]
     if missing or code not in replica_junction:
         sys.exit(f"error: code {code} has no {', '.join(missing) or 'replica junction'} line")
-    vpr_junction = values["trim_jvpr"] + REPLICAS * replica_junction[code]
+    vpr_junction = values["trim_jvpr"] + values["trim_jsc"] + REPLICAS * replica_junction[code]
     report(f"x_junction_current_code{code}_fa", 1e15 * values["trim_ixp"])
     report(f"x_minus_out_code{code}_mv", 1e3 * values["trim_vxp_out"])
     report(f"vcm_minus_vpr_code{code}_v", values["trim_vcm_vpr"])
     report(f"vpr_dac_current_code{code}_pa", 1e12 * values["trim_idac"])
     report(f"vpr_junction_current_code{code}_pa", 1e12 * vpr_junction)
+    report(f"sc_junction_current_code{code}_pa", 1e12 * values["trim_jsc"])
     report(f"vpr_junction_share_code{code}_pct", 100 * abs(vpr_junction / values["trim_idac"]))
     report(f"m_junction_conductance_code{code}_ps", 1e12 * values["trim_gm"])
 

@@ -42,6 +42,22 @@ Block runs are ``benches/blocks/amp_tt.sp`` at tt unless a corner is named.
 * **CMFB range.** The CMFB loses grip beyond about 0.25 V of differential
   swing on each side, with a 19 mV shift of the common mode at ss. The
   8 mVpp input of the thd bench (0.46 V differential) stays inside it.
+* **Noise estimate over the limit.** With the pseudo-resistor channel noise
+  that .noise leaves out added to it, the noise estimate at ff_hot was
+  7.04 uV against 7 uV (trim bench, signoff run of signoff/pocna.toml). The
+  flicker noise of the NMOS sinks was 17 % of the .noise power there. Fix:
+  the sinks, and with them the CMFB diode and dump units, went from W/L =
+  100/10 to 140/14, twice the area at the same W/L and current. The estimate
+  at ff_hot fell to 6.86 uV (``signoff sim signoff/pocna.toml trim --corner
+  ff_hot``, schematic).
+* **Pole pair in the right half plane.** The larger sink gates, 10 pF on
+  VCMFB, cut the common-mode phase margin at ss_cold from 62.6 to 54.5
+  degrees. Raising the CMFB capacitors to 5.2 pF per side moved a pole pair
+  of the common-mode loop gain near 2 kHz into the right half plane. The
+  phase rose to +237 degrees at the crossing, and the phase-margin code
+  reported 417 degrees, which passed the row. Fix: the capacitors stay at
+  3.6 pF per side, and phase_margin now refuses a phase above zero at the
+  crossing, with a test on such a loop gain.
 * **Output slew in the plan.** The plan's slew requirement for the output
   branch (R5) is 3.6 nA for 8 mVpp at 1 kHz into 2.5 pF, not 3.6 uA: the
   1000-fold slip is noted in the review table. The 4 uA branches stand.
@@ -109,14 +125,38 @@ Benches
   traced. Fix: the trim post adds the channel noise 4kT G of each
   pseudo-resistor from the operating point, referred to the input, and
   prints it as noise_pr_channel_uvrms with the total noise_estimated_uvrms.
-  At ff_hot that total is 7.04 uV against the 7 uV of the noise row
-  (schematic, signoff run of signoff/pocna.toml on 2026-12-24), which
-  stays on the pending list as noise_estimate.
+  At ff_hot that total was 7.04 uV against the 7 uV of the noise row
+  (schematic, signoff run of signoff/pocna.toml on 2026-12-24), which led
+  to the larger sinks of the amplifier section.
 * **Trim search out of memory.** Thirteen trim runs at once (signoff run
   starts the corners and mismatch samples side by side) took about 4 GB
   each, since every code kept its AC and noise plots, and the kernel stopped
   some of them. Fix: the trim deck writes each code's figures and then
   frees its plots with ``destroy all``, which holds one run near 0.9 GB.
+* **False operating point of the gate bias.** After the sink change above,
+  the trim bench gave 146 Hz at code 0 and ss_cold, where 0.17 Hz was
+  expected. ngspice's op had stopped on a point that is no solution: VPR at
+  VCM, the DAC diode P at VDD while 0.53 nA flowed into it, and 20 pA in the
+  DAC cascode against 5e-20 A in its sink. A lower abstol did not change it
+  and more gmin steps made code 4 fail as well. Fix: the trim deck gives P
+  a nodeset at VDD - 0.6 V, and the post fails unless the cascode and sink
+  of the DAC branch carry the same current at every code. Code 0 at ss_cold
+  then gives 0.175 Hz (``signoff sim signoff/pocna.toml trim --corner
+  ss_cold``, schematic). The other benches run at code 4 and have no such
+  check yet.
+* **DAC sink junction on VPR.** The operating-point check above first
+  failed at ff_hot for a true solution: at code 0 the DAC cascode XMC
+  carried 172 fA and the sink XMO only 121 fA. The rest, 52 fA, leaves
+  through the drain junction of XMO, which sits on VPR because XMC is fully
+  on. The trim post had counted only the junctions that touch VPR directly,
+  so it gave a leakage share of 0.007 % where the true share is 30 % at code
+  0 and 7 % at code 4 (``signoff sim signoff/pocna.toml trim --corner
+  ff_hot``, schematic). Fix: the check and the share now include that
+  junction, printed as sc_junction_current. The leakage stays, since a
+  minimum NMOS drain (0.12 um2, 1.0 um of field edge) is already what XMO
+  has. It adds 0.4 of a code to the DAC at 70 C, and codes 0 to 2
+  miss the 10 % aim of design review R12, listed as review_vpr_leakage in
+  signoff/pending.
 * **Node voltages read as AC vectors.** After an ``ac`` analysis, ``v(node)``
   in the replica and trim control blocks returned the complex AC vector of
   the current plot, not the DC voltage, and the posts read nonsense. Fix:

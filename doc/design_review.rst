@@ -37,8 +37,8 @@ The findings are listed in the table below.
      - trim bench at tt, ss_cold and ff_hot: fhp_code{0,4,15}_hz,
        x_junction_current_code{0,4,15}_fa (net junction current into X),
        vcm_minus_vpr_code{0,4,15}_v. Signoff run of signoff/pocna.toml,
-       schematic: fHP 0.29 to 3.45 Hz from code 0 to 15 at ff_hot, junction
-       current into X near 3.6e-6 fA
+       schematic: fHP 0.29 to 3.43 Hz from code 0 to 15 at ff_hot, junction
+       current into X near 3.1e-6 fA
    * - R2
      - The feedback pseudo-resistor's noise refers to the input as
        4kT/(R (2 pi f C1)^2), 4.5 uV differential from 1 Hz at 27 C, seven times
@@ -51,8 +51,8 @@ The findings are listed in the table below.
        device's .noise contribution, and noise_pr_channel_uvrms, the
        pseudo-resistors' channel noise that .noise leaves out (design notes).
        Signoff run of signoff/pocna.toml, schematic: 4.77 uV at tt and
-       4.72 uV at ff_hot; the total estimate noise_estimated_uvrms is 7.04 uV
-       at ff_hot, listed as noise_estimate in signoff/pending
+       4.68 uV at ff_hot; the total estimate noise_estimated_uvrms is 6.86 uV
+       at ff_hot
    * - R3
      - ngspice's .noise gives junctions no shot noise. A contacted X diffusion at
        70 C would add about 17 uV in silicon.
@@ -68,7 +68,7 @@ The findings are listed in the table below.
      - Blocks the noise row
      - Sinks sized for flicker, every folding and top device in the budget
      - trim bench, noise_share_{group}_pct at tt and ff_hot: the input pair
-       49 % and the rest of the OTA 23 % at tt, 47 % and 28 % at ff_hot
+       53 % and the rest of the OTA 29 % at tt, 51 % and 34 % at ff_hot
        (signoff run of signoff/pocna.toml, schematic)
    * - R5
      - The output branch sources 1.5 uA, while 8 mVpp at 1 kHz needs 3.6 uA into
@@ -85,7 +85,7 @@ The findings are listed in the table below.
      - IBIAS is steered to VSS through an NMOS that is on while EN is low. The
        host source has its own supply in every bench.
      - supply bench at all three corners, v_ibias_pd_v and idd_pd_na:
-       idd_pd 0.26 nA at ff_hot (signoff run of signoff/pocna.toml,
+       idd_pd 0.27 nA at ff_hot (signoff run of signoff/pocna.toml,
        schematic)
    * - R7
      - The input present when fast-settle opens is frozen on C1 and moves the
@@ -129,8 +129,12 @@ The findings are listed in the table below.
      - With R13, blocks fhp_trimmed at ff_hot
      - Drains on VPR are few, long and between gate fingers, with under 10% of
        the replica current in junction leakage at 70 C
-     - trim bench at all three corners, vpr_junction_share_code{0,4,15}_pct:
-       at most 0.04 % (signoff run of signoff/pocna.toml, schematic)
+     - trim bench at all three corners, vpr_junction_share_code{0,4,15}_pct
+       (signoff run of signoff/pocna.toml, schematic): at most 0.4 % at tt
+       and ss_cold, but 30 % at code 0 and 7 % at code 4 at ff_hot, almost
+       all from the drain junction of the DAC sink, which sits on VPR. Codes
+       0 to 2 miss the aim at 70 C, listed as review_vpr_leakage in
+       signoff/pending
    * - R13
      - A middle node between two straight gates keeps 0.42 um of field edge,
        0.68 pS at 70 C, which forces noisier devices.
@@ -146,7 +150,7 @@ The findings are listed in the table below.
      - Likely blocks wake_baseline_mismatch at ff_hot
      - X enclosed by its gate as well as M
      - wake bench at ff_hot, offset_gain 0.91; its six mismatch samples at
-       tt, wake_baseline_mismatch at most 3.55 mV against 10 mV (signoff run
+       tt, wake_baseline_mismatch at most 3.61 mV against 10 mV (signoff run
        of signoff/pocna.toml, schematic). Mismatch samples at ff_hot are not
        run.
    * - R15

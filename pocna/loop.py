@@ -27,7 +27,8 @@ def phase_margin(frequency, loop_gain) -> Margin:
 
     The phase is unwrapped from the lowest frequency, where T must be positive
     (negative feedback). The crossing is the highest-frequency fall of |T|
-    through 1, interpolated in log frequency.
+    through 1, interpolated in log frequency. A phase above zero there (a
+    margin above 180 deg) is refused rather than reported.
     """
     frequency, loop_gain = paired_arrays("frequency", frequency, "loop gain", loop_gain,
                                          allow_complex=True)
@@ -58,6 +59,10 @@ def phase_margin(frequency, loop_gain) -> Margin:
     log_crossing = math.log10(frequency[index]) + share * (
         math.log10(frequency[index + 1]) - math.log10(frequency[index]))
     phase_at_crossing = phase[index] + share * (phase[index + 1] - phase[index])
+    if phase_at_crossing > 0.0:
+        raise MeasurementError(
+            f"the phase of T has risen to {phase_at_crossing:.1f} deg at the crossing, "
+            "which points to right-half-plane poles of T; a phase margin is not defined")
     return Margin(crossing_hz=10.0 ** log_crossing,
                   phase_margin_deg=180.0 + phase_at_crossing,
                   low_frequency_gain_db=float(magnitude_db[0]))

@@ -63,6 +63,15 @@ def test_positive_feedback_is_refused():
         phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1e4, 100.0, 1e6))
 
 
+def test_right_half_plane_pair_is_refused():
+    # A pole pair at 2 kHz in the right half plane turns the phase up by
+    # 180 deg, so the unwrapped phase at the crossing is far above zero.
+    s = 1j * FREQUENCY / 2e3
+    loop = 1e4 / ((s * s - s / 2.0 + 1) * (1 + 1j * FREQUENCY / 1e6))
+    with pytest.raises(MeasurementError, match="right-half-plane"):
+        phase_margin(FREQUENCY, loop)
+
+
 def test_no_crossing_is_refused():
     with pytest.raises(MeasurementError, match="stays above 1"):
         phase_margin(FREQUENCY[:40], two_pole(FREQUENCY[:40], 1e4, 100.0, 1e6))

@@ -21,29 +21,29 @@ Every figure below is from one run, `signoff run signoff/pocna.toml` (the sign-o
 
 | Row | Limit | Worst | At | Range | Status |
 |---|---|---|---|---|---|
-| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.742 dB | ff_hot | 40.742 to 40.884 | met |
-| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.716 dB | ff_hot sample 7 | 40.716 to 40.925 | met |
-| Upper -3 dB corner | at least 6 kHz | 21.95 kHz | ff_hot | 21.95 to 22.59 kHz | met |
-| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.940 Hz | ff_hot | 0.940 to 0.982 | met |
-| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.929 Hz | tt sample 4 | 0.929 to 1.127 | met |
-| fHP at the default code, before trim (stretch) | none | | | 0.836 to 1.172 Hz; mismatch 0.699 to 1.406 | measured |
-| Input noise, 1 Hz to 10 kHz, .noise | at most 7 uVrms | 5.22 uVrms | ff_hot | 3.87 to 5.22 | met |
-| Input noise at typical (stretch) | at most 5 uVrms | 4.36 uVrms | tt | | met |
-| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 40.889 dB | tt | | met |
-| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 40.805 dB | ff_hot | 40.805 to 40.908 | met |
-| Baseline after release | at most 10 mV | 0.011 mV | ff_hot | 0.006 to 0.011 | met |
-| Baseline after release, mismatch | at most 10 mV | 3.55 mV | tt sample 4 | 1.37 to 3.55 | met |
-| Gain after release against AC | at most 0.5 dB | 0.063 dB | ff_hot | 0.006 to 0.063 | met |
-| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 9.93 % | ss_cold | 5.05 to 9.93 | missed |
+| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.803 dB | ff_hot | 40.803 to 40.906 | met |
+| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.746 dB | ff_hot sample 4 | 40.746 to 40.931 | met |
+| Upper -3 dB corner | at least 6 kHz | 21.84 kHz | ff_hot | 21.84 to 22.62 kHz | met |
+| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.926 Hz | ff_hot | 0.926 to 0.984 | met |
+| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.900 Hz | tt sample 4 | 0.900 to 1.111 | met |
+| fHP at the default code, before trim (stretch) | none | | | 0.843 to 1.178 Hz; mismatch 0.697 to 1.391 | measured |
+| Input noise, 1 Hz to 10 kHz, .noise | at most 7 uVrms | 5.01 uVrms | ff_hot | 3.75 to 5.01 | met |
+| Input noise at typical (stretch) | at most 5 uVrms | 4.21 uVrms | tt | | met |
+| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 40.891 dB | tt | | met |
+| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 40.807 dB | ff_hot | 40.807 to 40.910 | met |
+| Baseline after release | at most 10 mV | 0.013 mV | tt | 0.003 to 0.013 | met |
+| Baseline after release, mismatch | at most 10 mV | 3.61 mV | tt sample 4 | 1.39 to 3.61 | met |
+| Gain after release against AC | at most 0.5 dB | 0.054 dB | ff_hot | 0.002 to 0.054 | met |
+| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 9.95 % | ss_cold | 4.76 to 9.95 | missed |
 | Active supply current | at most 24 uA | 22.93 uA | tt | | met |
-| Power-down supply current | at most 50 nA | 0.26 nA | ff_hot | | met |
-| Differential phase margin | at least 60 deg | 91.6 deg | ss_cold | 91.6 to 92.3 | met |
-| Common-mode phase margin | at least 45 deg | 62.6 deg | ss_cold | 62.6 to 64.9 | met |
-| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.49 mV | ss_cold | 1.71 to 2.49 | met |
+| Power-down supply current | at most 50 nA | 0.27 nA | ff_hot | | met |
+| Differential phase margin | at least 60 deg | 91.5 deg | ss_cold | 91.5 to 92.2 | met |
+| Common-mode phase margin | at least 45 deg | 54.5 deg | ss_cold | 54.5 to 58.0 | met |
+| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.53 mV | ss_cold | 1.56 to 2.53 | met |
 | Model gain against transistors | at most 0.3 dB | | | | pending: no model |
 | Sequencer bench, reset, route, setup, hold | | | | | pending: not built |
 
-Two figures stand beside the table. The noise row is met by .noise, but .noise leaves out most of the pseudo-resistors' channel noise (doc/design_notes.rst); the trim bench's estimate with it added is 7.04 uVrms at ff_hot against 7 uVrms (same run, noise_estimated_uvrms), on the pending list as noise_estimate. THD is a stretch row and misses for the cause given in the design notes. Runs outside sign-off are recorded in doc/runs/: `make wake-release` (baseline 31.2 mV when the sine starts at release, design review R7) and `make replica` (design review R11).
+Three figures stand beside the table. The noise row is met by .noise, but .noise leaves out most of the pseudo-resistors' channel noise (doc/design_notes.rst). The trim bench adds it from the operating point, which gives 6.86 uVrms at ff_hot and 6.36 uVrms at tt (same run, noise_estimated_uvrms). THD is a stretch row and misses for the cause given in the design notes. At 70 C the drain junction of the DAC sink draws 52 fA from VPR, 30 % of its current at code 0 (same run, vpr_junction_share), which is on the pending list. Runs outside sign-off are recorded in doc/runs/: `make wake-release` (baseline 31.2 mV when the sine starts at release, design review R7) and `make replica` (design review R11).
 
 ## Use
 
