@@ -100,6 +100,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let jsc = @m.xdut.xgate.xmo.msky130_fd_pr__nfet_01v8[ibd]
   echo "trim_isink $code $&isink"
   echo "trim_jsc $code $&jsc"
+  let iscaler = @m.xdut.xgate.xmpo.msky130_fd_pr__pfet_01v8[id]
+  echo "trim_iscaler $code $&iscaler"
   echo "trim_jvpr $code $&jvpr"
   echo "trim_replica_unit_begin $code"
   show m.xdut.xgate.xxr[0].msky130_fd_pr__pfet_01v8 : ibd

@@ -169,11 +169,12 @@ report("noise_estimated_uvrms",
 
 # ---- Leakage on X, M and VPR at codes 0, default and 15 ----------------------
 REPLICAS = 128
+SCALER_RATIO = 34
 replica_junction = replica_unit_junction(folder)
 for code in (0, DEFAULT_CODE, 15):
     values = {key: log_values(folder, key).get(code) for key in
               ("trim_ixp", "trim_vxp_out", "trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_jsc",
-               "trim_gm")}
+               "trim_iscaler", "trim_gm")}
     missing = [key for key, value in values.items() if value is None]
     if missing or code not in replica_junction:
         sys.exit(f"error: code {code} has no {', '.join(missing) or 'replica junction'} line")
@@ -184,6 +185,11 @@ for code in (0, DEFAULT_CODE, 15):
     report(f"vpr_dac_current_code{code}_pa", 1e12 * values["trim_idac"])
     report(f"vpr_junction_current_code{code}_pa", 1e12 * vpr_junction)
     report(f"sc_junction_current_code{code}_pa", 1e12 * values["trim_jsc"])
+    # The GN diodes' junctions are meant to offset the sink's. The VPR current
+    # against the scaler input over its ratio shows what is left, together
+    # with the mirror's error from the diodes' low VDS.
+    report(f"dac_scaling_error_code{code}_pct",
+           100 * (SCALER_RATIO * values["trim_idac"] / values["trim_iscaler"] - 1))
     report(f"vpr_junction_share_code{code}_pct", 100 * abs(vpr_junction / values["trim_idac"]))
     report(f"m_junction_conductance_code{code}_ps", 1e12 * values["trim_gm"])
 

@@ -145,18 +145,20 @@ Benches
   ss_cold``, schematic). The other benches run at code 4 and have no such
   check yet.
 * **DAC sink junction on VPR.** The operating-point check above first
-  failed at ff_hot for a true solution: at code 0 the DAC cascode XMC
-  carried 172 fA and the sink XMO only 121 fA. The rest, 52 fA, leaves
-  through the drain junction of XMO, which sits on VPR because XMC is fully
+  failed at ff_hot for a true solution: at code 0 the DAC cascode MC
+  carried 172 fA and the sink MO only 121 fA. The rest, 52 fA, leaves
+  through the drain junction of MO, which sits on VPR because MC is fully
   on. The trim post had counted only the junctions that touch VPR directly,
-  so it gave a leakage share of 0.007 % where the true share is 30 % at code
-  0 and 7 % at code 4 (``signoff sim signoff/pocna.toml trim --corner
-  ff_hot``, schematic). Fix: the check and the share now include that
-  junction, printed as sc_junction_current. The leakage stays, since a
-  minimum NMOS drain (0.12 um2, 1.0 um of field edge) is already what XMO
-  has. It adds 0.4 of a code to the DAC at 70 C, and codes 0 to 2
-  miss the 10 % aim of design review R12, listed as review_vpr_leakage in
-  signoff/pending.
+  so it gave a leakage share of 0.007 % where the share is 30 % at code 0
+  and 7 % at code 4. The junctions of the 34 GN diodes are meant to offset
+  it, and they do in part: the VPR current stands 22 % above the scaler
+  input over 34 at code 0 and 3.7 % above at code 4, against 4.1 % and
+  2.5 % at tt (``signoff sim signoff/pocna.toml trim`` at ff_hot and tt,
+  schematic). Fix: the check counts the sink's junction, and the post
+  prints sc_junction_current and dac_scaling_error. The leakage itself
+  stays, since MO already has a minimum NMOS drain (0.12 um2, 1.0 um of
+  field edge), and codes 0 to 2 miss the 10 % aim of design review R12 at
+  70 C. It is listed as review_vpr_leakage in signoff/pending.
 * **Node voltages read as AC vectors.** After an ``ac`` analysis, ``v(node)``
   in the replica and trim control blocks returned the complex AC vector of
   the current plot, not the DC voltage, and the posts read nonsense. Fix:

@@ -132,9 +132,10 @@ The findings are listed in the table below.
      - trim bench at all three corners, vpr_junction_share_code{0,4,15}_pct
        (signoff run of signoff/pocna.toml, schematic): at most 0.4 % at tt
        and ss_cold, but 30 % at code 0 and 7 % at code 4 at ff_hot, almost
-       all from the drain junction of the DAC sink, which sits on VPR. Codes
-       0 to 2 miss the aim at 70 C, listed as review_vpr_leakage in
-       signoff/pending
+       all from the drain junction of the DAC sink, which sits on VPR. The
+       GN diodes offset part of it: dac_scaling_error_code0_pct is 22 % at
+       ff_hot against 4 % at tt. Codes 0 to 2 miss the aim at 70 C, listed
+       as review_vpr_leakage in signoff/pending
    * - R13
      - A middle node between two straight gates keeps 0.42 um of field edge,
        0.68 pS at 70 C, which forces noisier devices.
