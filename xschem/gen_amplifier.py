@@ -124,7 +124,7 @@ def cmfb(path):
      ('nfet', 'M7', 700, 150, dict(D='VCMFB', G='VCMFB', S='diodesrc', B='VSS'), fet(7, 14, 1),
       'one twentieth of an OTA sink'),
      ('rhp',  'R1', 720, 330, dict(P='diodesrc', M='VSS', B='VSS'), dict(L=205),
-      '205 kOhm, trimmed for zero common-mode\nerror at tt'),
+      '205 kOhm, 0.10 V as the sink resistors'),
      ('nfet', 'M8', 300, 150, dict(D='dump', G='dump', S='dumpsrc', B='VSS'), fet(7, 14, 1),
       'holds the unused drains at the\ndiode voltage, so both halves see one VSD'),
      ('rhp',  'R4', 320, 330, dict(P='dumpsrc', M='VSS', B='VSS'), dict(L=205), None),
