@@ -60,8 +60,9 @@ The findings are listed in the table below.
      - The trim post adds 4kT G0 of every junction on X from the operating point
        and prints it as noise_junction_uvrms beside noise_uvrms
      - trim bench at all three corners, noise_junction_uvrms: 0.02 uV at tt
-       and ff_hot (signoff run of signoff/pocna.toml, schematic), since X and
-       M carry no contacted diffusion
+       and ff_hot (signoff run of signoff/pocna.toml, schematic), since the
+       diffusions on X and M are islands enclosed by gates, with no field
+       edge
    * - R4
      - The NMOS folded sinks' flicker noise was left out. At 40 um2 each they add
        9.8 uV at ff_hot.
