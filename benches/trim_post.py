@@ -124,11 +124,17 @@ if chosen.key not in noise:
 # which the kit's model gives at a small part of its thermal value.
 temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
+# Every per-code figure of the operating points, read from the log once
+logged = {key: log_values(folder, key) for key in
+          ("trim_gxp", "trim_gxn", "trim_gpp", "trim_gpn", "trim_ixp", "trim_vxp_out",
+           "trim_vcm_vpr", "trim_idac", "trim_isink", "trim_jsc", "trim_iscaler", "trim_jvpr",
+           "trim_gm")}
+
 
 def input_power(keys):
     power = 0.0
     for key in keys:
-        conductance = log_values(folder, key).get(chosen.key)
+        conductance = logged[key].get(chosen.key)
         if conductance is None:
             sys.exit(f"error: no {key} line for code {chosen.key}")
         power += 4 * BOLTZMANN * temperature * abs(conductance) / (2 * math.pi * C1) ** 2 \
@@ -142,9 +148,7 @@ channel_power = input_power(("trim_gpp", "trim_gpn"))
 # ---- Operating point of the gate bias at every code ---------------------------
 # In a true operating point the DAC cascode carries what its sink and the
 # sink's drain junction take; a false one leaves VPR at VCM with the two apart.
-cascode = log_values(folder, "trim_idac")
-sink = log_values(folder, "trim_isink")
-sink_junction = log_values(folder, "trim_jsc")
+cascode, sink, sink_junction = logged["trim_idac"], logged["trim_isink"], logged["trim_jsc"]
 for code in CODES:
     if code not in cascode or code not in sink or code not in sink_junction:
         sys.exit(f"error: code {code} has no DAC branch currents")
@@ -172,7 +176,7 @@ REPLICAS = 128
 SCALER_RATIO = 34
 replica_junction = replica_unit_junction(folder)
 for code in (0, DEFAULT_CODE, 15):
-    values = {key: log_values(folder, key).get(code) for key in
+    values = {key: logged[key].get(code) for key in
               ("trim_ixp", "trim_vxp_out", "trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_jsc",
                "trim_iscaler", "trim_gm")}
     missing = [key for key, value in values.items() if value is None]

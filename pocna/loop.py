@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ._arrays import finite_array, paired_arrays
+from ._arrays import paired_arrays
 from .errors import MeasurementError
 
 
