@@ -95,14 +95,16 @@ def corner_frequencies(frequency, gain, reference_frequency: float | None = None
     """Mid-band gain and the -3 dB corners below (fhp) and above (flp) it.
 
     The mid-band gain is the peak of the sweep, or the gain at reference_frequency.
-    Corners are interpolated linearly in dB against log frequency.
+    Both corners lie 3 dB under the peak, wherever the gain is read. Corners are
+    interpolated linearly in dB against log frequency.
     """
     frequency, magnitude, _ = _sweep(frequency, gain, decibels)
     log_frequency = np.log10(frequency)
+    peak = int(np.argmax(magnitude))
+    peak_db = float(magnitude[peak])
 
     if reference_frequency is None:
-        peak = int(np.argmax(magnitude))
-        reference_frequency, mid_db = frequency[peak], magnitude[peak]
+        reference_frequency, mid_db = frequency[peak], peak_db
     else:
         reference_frequency = positive_frequency("reference_frequency", reference_frequency)
         if not frequency[0] <= reference_frequency <= frequency[-1]:
@@ -110,14 +112,14 @@ def corner_frequencies(frequency, gain, reference_frequency: float | None = None
                 f"reference {reference_frequency:g} Hz is outside the sweep "
                 f"{frequency[0]:g} Hz to {frequency[-1]:g} Hz")
         mid_db = float(np.interp(math.log10(reference_frequency), log_frequency, magnitude))
-        excess = magnitude.max() - mid_db
+        excess = peak_db - mid_db
         if excess > HALF_POWER_DB:
             raise MeasurementError(
-                f"gain at {frequency[np.argmax(magnitude)]:g} Hz is {excess:.3g} dB above "
+                f"gain at {frequency[peak]:g} Hz is {excess:.3g} dB above "
                 f"its value at the reference {reference_frequency:g} Hz, which is then "
                 "not in the pass band")
 
-    level_db = mid_db - HALF_POWER_DB
+    level_db = peak_db - HALF_POWER_DB
     below = frequency < reference_frequency
     above = frequency > reference_frequency
     reference = (reference_frequency, mid_db)

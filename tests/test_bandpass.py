@@ -63,6 +63,18 @@ def test_gain_at_a_reference_frequency():
     assert corners.flp == pytest.approx(60e3, rel=2e-3)
 
 
+def test_corners_at_a_reference_are_referred_to_the_peak():
+    # The 1 kHz gain is 0.12 dB under the peak here, which moves corners
+    # referred to it to 0.536 Hz and 6261 Hz.
+    fhp, flp = 0.55, 6.1e3
+    frequency = sweep(1e-2, 1e6, per_decade=200)
+    response = analytic(frequency, fhp, flp)
+    corners = corner_frequencies(frequency, response, reference_frequency=1e3)
+    assert corners.gain == pytest.approx(abs(analytic(1e3, fhp, flp)), rel=1e-4)
+    assert corners.fhp == pytest.approx(fhp, rel=2e-3)
+    assert corners.flp == pytest.approx(flp, rel=2e-3)
+
+
 def test_magnitude_and_decibel_input_agree_with_complex():
     frequency = sweep()
     response = analytic(frequency, 1.0, 60e3)
