@@ -29,7 +29,7 @@ xpr    a b vpr fsb vcm  pocna_pseudores
 * One replica unit on a copy of VPR, to read the unit's current and junction
 * leakage without loading VPR. Same geometry as each of the 128 units.
 evpr   vprc  0     vpr  0  1
-xunit  vprc  vprc  vcm  vcm  sky130_fd_pr__pfet_01v8 l=1.5 w=7.16 nf=1 ad=0.0841 as=3.54 pd=0 ps=1.3 nrd=0 nrs=0 sa=0 sb=0 sd=0
+xunit  vprc  vprc  vcm  vcm  sky130_fd_pr__pfet_g5v0d10v5 l=4 w=0.42 nf=1 ad=0.061 as=0.061 pd=0.71 ps=0.71 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 *---- Analysis -----------------------------------------------------------------
 .control
@@ -46,10 +46,10 @@ foreach code 0 4 15
   alter vtrim2 dc = $&b2
   alter vtrim3 dc = $&b3
   op
-  let irep = @m.xunit.msky130_fd_pr__pfet_01v8[id]
+  let irep = @m.xunit.msky130_fd_pr__pfet_g5v0d10v5[id]
   let vsg = v(vcm) - v(vpr)
-  let ja = @m.xpr.xma.msky130_fd_pr__pfet_01v8[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
-  let junit = @m.xunit.msky130_fd_pr__pfet_01v8[ibd]
+  let ja = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let junit = @m.xunit.msky130_fd_pr__pfet_g5v0d10v5[ibd]
   echo "replica_unit_current $code $&irep"
   echo "replica_unit_junction $code $&junit"
   echo "replica_vcm_vpr $code $&vsg"

@@ -77,13 +77,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * The operating point of this code. Junction conductance on each X node
   * for the shot-noise estimate: the drains on X in full, the middle node
   * M at a quarter (it reaches X through one device of the pair).
-  let gxp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
-  let gxn = @m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbd] + @m.xdut.xcore.xrfn.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_01v8[gbs])/4
+  let gxp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gbd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_g5v0d10v5[gbs])/4
+  let gxn = @m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_g5v0d10v5[gbd] + @m.xdut.xcore.xrfn.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_g5v0d10v5[gbs] + @m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_g5v0d10v5[gbs])/4
   echo "trim_gxp $code $&gxp"
   echo "trim_gxn $code $&gxn"
   * Junction current from the n-well into XP, and the DC drop that it makes
   * across the feedback pseudo-resistor
-  let ixp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[ibd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let ixp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
   let vxo = v(xdut.xcore.xp) - v(outn)
   echo "trim_ixp $code $&ixp"
   echo "trim_vxp_out $code $&vxo"
@@ -104,16 +104,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "trim_iscaler $code $&iscaler"
   echo "trim_jvpr $code $&jvpr"
   echo "trim_replica_unit_begin $code"
-  show m.xdut.xgate.xxr[0].msky130_fd_pr__pfet_01v8 : ibd
+  show m.xdut.xgate.xxr[0].msky130_fd_pr__pfet_g5v0d10v5 : ibd
   echo "trim_replica_unit_end $code"
   * Channel conductance of each feedback pair, MA and MB in series, for the
   * estimate of its channel noise, which .noise all but leaves out
-  let gpp = 1/(1/@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gds] + 1/@m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gds])
-  let gpn = 1/(1/@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_01v8[gds] + 1/@m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_01v8[gds])
+  let gpp = 1/(1/@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gds] + 1/@m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_g5v0d10v5[gds])
+  let gpn = 1/(1/@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_g5v0d10v5[gds] + 1/@m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_g5v0d10v5[gds])
   echo "trim_gpp $code $&gpp"
   echo "trim_gpn $code $&gpn"
   * G_M: junction conductance on the middle node of the feedback pair
-  let gm = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_01v8[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_01v8[gbs]
+  let gm = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_g5v0d10v5[gbs]
   echo "trim_gm $code $&gm"
 
   ac dec 20 0.001 1k

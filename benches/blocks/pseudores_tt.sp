@@ -39,7 +39,7 @@ cn    n 0  20f
 * One replica unit on a copy of VPR, to read the per-unit current and
 * junction leakage without loading VPR.
 evpr   vprc  0  vpr  0  1
-xunit  vprc vprc vcm vcm  sky130_fd_pr__pfet_01v8 L=1.5 W=7.16 nf=1 ad=0.0841 as=3.54 pd=0 ps=1.3
+xunit  vprc vprc vcm vcm  sky130_fd_pr__pfet_g5v0d10v5 L=4 W=0.42 nf=1 ad=0.061 as=0.061 pd=0.71 ps=0.71
 
 .control
 set num_threads=1
@@ -60,15 +60,15 @@ foreach code 0 4 15
   alter vtrim3 dc = b3*vsup
 
   op
-  let irep  = k*@m.xunit.msky130_fd_pr__pfet_01v8[id]
+  let irep  = k*@m.xunit.msky130_fd_pr__pfet_g5v0d10v5[id]
   let idac  = @m.xgb.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
   let vsg   = v(vcm) - v(vpr)
-  let ja    = @m.xpr.xma.msky130_fd_pr__pfet_01v8[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
-  let jrep  = k*@m.xunit.msky130_fd_pr__pfet_01v8[ibd]
+  let ja    = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let jrep  = k*@m.xunit.msky130_fd_pr__pfet_g5v0d10v5[ibd]
   let jpark = @m.xgb.xmpk.msky130_fd_pr__pfet_01v8_lvt[ibd]
   let jcasc = @m.xgb.xmc.msky130_fd_pr__pfet_01v8_lvt[ibs]
   let jvpr  = jrep + jpark + jcasc
-  let ratio = @m.xpr.xma.msky130_fd_pr__pfet_01v8[gds]*vt*k/irep
+  let ratio = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[gds]*vt*k/irep
   echo "i_rep_code{$code}_a = $&irep"
   echo "i_dac_code{$code}_a = $&idac"
   echo "vcm_minus_vpr_code{$code}_v = $&vsg"
