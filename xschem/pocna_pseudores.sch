@@ -21,10 +21,10 @@ W=0.42
 L=4
 nf=1
 mult=1
-ad=0.25
-pd=2.04
-as=0.074
-ps=0.77
+ad=0.1218
+pd=1.42
+as=0.0609
+ps=0.71
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -41,10 +41,10 @@ W=0.42
 L=4
 nf=1
 mult=1
-ad=0.25
-pd=2.04
-as=0.074
-ps=0.77
+ad=0.1218
+pd=1.42
+as=0.0609
+ps=0.71
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -60,9 +60,9 @@ W=0.84
 L=0.35
 nf=2
 mult=1
-ad=0.122
+ad=0.1218
 pd=1.42
-as=0.244
+as=0.2436
 ps=2.84
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
