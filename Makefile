@@ -18,6 +18,28 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
 
+# ---- Core layout -------------------------------------------------------------
+# Each drawn block is one Magic script, run from the project root, writing its
+# .mag and .gds into build/layout. The core script places the blocks' cells.
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS  := pocna_ota pocna_cmfb pocna_caparray pocna_pseudores
+CORE_SCHEMATIC := build/spice/pocna_core.spice
+
+.PHONY: layout
+layout: build/layout/pocna_core.gds $(CORE_SCHEMATIC)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+build/layout/pocna_core.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# The core's schematic with its leaves, for LVS of the drawn core
+$(CORE_SCHEMATIC): spice/pocna_core.spice $(BLOCKS:%=build/xschem/%.spice)
+	@mkdir -p build/spice
+	cat $(BLOCKS:%=build/xschem/%.spice) spice/pocna_core.spice > $@
+
 # ---- Sequencer ---------------------------------------------------------------
 .PHONY: rtl
 rtl: build/rtl/pocna_wake.vvp

@@ -1,6 +1,6 @@
 * trim.sp
 *------------------------------------------------------------------------------
-* trim.sp: fHP over the 16 trim codes and noise
+* trim.sp: fHP over the 16 trim codes, noise at the chosen one
 *------------------------------------------------------------------------------
 
 *---- Include -----------------------------------------------------------------
@@ -62,7 +62,11 @@ set wr_vecnames
 op
 let supply = v(vdd)
 set vsup = "$&supply"
+* Control variables, not vectors, because destroy removes every plot
+set best_distance = 1e9
+set best_code = -1
 
+*---- Trim sweep -----------------------------------------------------------------
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level0 = $vsup*($code - 2*floor($code/2))
   let level1 = $vsup*(floor($code/2) - 2*floor($code/4))
@@ -74,19 +78,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt3 dc = $&level3
   op
 
-  * The operating point of this code. Junction conductance on each X node
-  * for the shot-noise estimate: the drains on X in full, the middle node
-  * M at a quarter (it reaches X through one device of the pair).
-  let gxp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gbd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_g5v0d10v5[gbs])/4
-  let gxn = @m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_g5v0d10v5[gbd] + @m.xdut.xcore.xrfn.xms.msky130_fd_pr__pfet_01v8_lvt[gbd] + (@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_g5v0d10v5[gbs] + @m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_g5v0d10v5[gbs])/4
-  echo "trim_gxp $code $&gxp"
-  echo "trim_gxn $code $&gxn"
-  * Junction current from the n-well into XP, and the DC drop that it makes
-  * across the feedback pseudo-resistor
-  let ixp = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xdut.xcore.xrfp.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
-  let vxo = v(xdut.xcore.xp) - v(outn)
-  echo "trim_ixp $code $&ixp"
-  echo "trim_vxp_out $code $&vxo"
   * Gate bias: VCM - VPR, the DAC current, and the junctions on VPR other
   * than the 128 replica drains, which the show lines give one unit of
   let vsg = v(xdut.vcm) - v(xdut.vpr)
@@ -106,29 +97,56 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "trim_replica_unit_begin $code"
   show m.xdut.xgate.xxr[0].msky130_fd_pr__pfet_g5v0d10v5 : ibd
   echo "trim_replica_unit_end $code"
-  * Channel conductance of each feedback pair, MA and MB in series, for the
-  * estimate of its channel noise, which .noise all but leaves out
-  let gpp = 1/(1/@m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gds] + 1/@m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_g5v0d10v5[gds])
-  let gpn = 1/(1/@m.xdut.xcore.xrfn.xma.msky130_fd_pr__pfet_g5v0d10v5[gds] + 1/@m.xdut.xcore.xrfn.xmb.msky130_fd_pr__pfet_g5v0d10v5[gds])
-  echo "trim_gpp $code $&gpp"
-  echo "trim_gpn $code $&gpn"
-  * G_M: junction conductance on the middle node of the feedback pair
-  let gm = @m.xdut.xcore.xrfp.xma.msky130_fd_pr__pfet_g5v0d10v5[gbs] + @m.xdut.xcore.xrfp.xmb.msky130_fd_pr__pfet_g5v0d10v5[gbs]
-  echo "trim_gm $code $&gm"
+  * One die over all codes: a mismatch shift in the bias block must not move
+  let dvto = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[delvto]
+  echo "trim_delvto $code $&dvto"
 
   ac dec 20 0.001 1k
   let gain = v(outp) - v(outn)
   wrdata trim_ac_{$code}.txt gain
 
-  * Noise with each device's share, integrated over 1 Hz to 10 kHz
-  noise v(outp,outn) vin dec 20 1 10k 1
-  echo "trim_noise $code $&inoise_total"
-  print all > trim_noise_{$code}.txt
-  * One die over all codes: an input device's mismatch shift must not move
-  let dvto = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  echo "trim_delvto $code $&dvto"
-  * Each code's plots take about 250 MB; all that is needed is written above.
+  * The code for the noise run: fHP nearest 1 Hz on a log scale. The post
+  * measures every code again and fails if it would choose another.
+  let gain_db = db(gain)
+  meas ac peak_db max gain_db
+  let edge_db = peak_db - 3.0103
+  meas ac fhp_code when gain_db=$&edge_db rise=1
+  let distance = abs(log10(fhp_code))
+  if $&distance < $best_distance
+    set best_distance = "$&distance"
+    set best_code = $code
+  end
   destroy all
 end
+
+*---- Noise at the chosen code ---------------------------------------------------
+let code = $best_code
+let level0 = $vsup*(code - 2*floor(code/2))
+let level1 = $vsup*(floor(code/2) - 2*floor(code/4))
+let level2 = $vsup*(floor(code/4) - 2*floor(code/8))
+let level3 = $vsup*floor(code/8)
+alter vt0 dc = $&level0
+alter vt1 dc = $&level1
+alter vt2 dc = $&level2
+alter vt3 dc = $&level3
+op
+echo "trim_noise_code $&code"
+* Operating point of the nodes whose junctions the post estimates
+let vxp = v(xdut.xcore.xp)
+let vxn = v(xdut.xcore.xn)
+let vcm = v(xdut.vcm)
+let vpr = v(xdut.vpr)
+let vfsb = v(xdut.fsb)
+echo "trim_v_xp $&vxp"
+echo "trim_v_xn $&vxn"
+echo "trim_v_vcm $&vcm"
+echo "trim_v_vpr $&vpr"
+echo "trim_v_fsb $&vfsb"
+let vxo = v(xdut.xcore.xp) - v(outn)
+echo "trim_vxp_out $&vxo"
+
+noise v(outp,outn) vin dec 20 1 10k 1
+echo "trim_noise $&inoise_total"
+print all > trim_noise.txt
 .endc
 .end

@@ -4,10 +4,13 @@
 
 import math
 import os
+import pathlib
 import sys
 
 import numpy as np
 
+from _junctions import (CORE, flat_devices, junction_conductance, junctions_on, middle_nets,
+                        read_subcircuits, run_header)
 from _run import log_values, report, run_folder
 from pocna import MeasurementError, edge_frequency, nearest, read_wrdata
 
@@ -23,6 +26,7 @@ NOISE_GROUPS = [
     ("cmfb", ("xdut.xcore.xcmfb.",)),
     ("feedback_pr", ("xdut.xcore.xrfp.", "xdut.xcore.xrfn.")),
     ("tee_pr", ("xdut.xcore.xrtp.", "xdut.xcore.xrtn.")),
+    ("core_drawn", ("xdut.xcore.",)),
     ("bias", ("xdut.xbias.",)),
     ("gate_bias", ("xdut.xgate.",)),
     ("electrodes", ("rep", "ren")),
@@ -104,48 +108,78 @@ if not fhp:
 
 # ---- One die across the codes ------------------------------------------------
 # alter changes only the trim sources, so no device may change its mismatch.
+# The device read sits outside the core, whose drawn devices have no names.
 shifts = log_values(folder, "trim_delvto")
 if sorted(shifts) != list(CODES):
     sys.exit(f"error: mismatch shifts were logged for codes {sorted(shifts)}")
 if len(set(shifts.values())) != 1:
-    sys.exit("error: an input device's mismatch shift differs between codes, "
+    sys.exit("error: a bias device's mismatch shift differs between codes, "
              "so the codes were not simulated on one die")
 
 # ---- Chosen code and its noise -----------------------------------------------
 chosen = nearest(fhp, 1.0, log=True)
-noise = log_values(folder, "trim_noise")
-if chosen.key not in noise:
-    sys.exit(f"error: no noise was logged for code {chosen.key}")
+deck_code = log_values(folder, "trim_noise_code").get(None)
+if deck_code != chosen.key:
+    sys.exit(f"error: the deck ran .noise at code {deck_code}, but code {chosen.key} "
+             "gives the fHP nearest 1 Hz")
+noise = log_values(folder, "trim_noise")[None]
+
+data = read_wrdata(folder / f"trim_ac_{chosen.key}.txt", vectors=["gain"], scale="frequency")
+mid_gain = float(np.max(np.abs(data.vector("gain"))))
 
 # Two sources that .noise leaves out, both white currents into each X node,
 # referred to the input through C1 and integrated from 1 Hz to 10 kHz, both
 # sides: the junctions' shot noise, 4kT G0 of every junction on X (R3), and
 # the channel noise of the feedback pair, 4kT G of its channel at VDS = 0,
-# which the kit's model gives at a small part of its thermal value.
+# which the kit's model gives at a small part of its thermal value. G of the
+# pair is read from fHP and the gain, because the drawn core has no device
+# names to probe: fHP = G / (2 pi C1 / A).
 temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-
-# Every per-code figure of the operating points, read from the log once
-logged = {key: log_values(folder, key) for key in
-          ("trim_gxp", "trim_gxn", "trim_gpp", "trim_gpn", "trim_ixp", "trim_vxp_out",
-           "trim_vcm_vpr", "trim_idac", "trim_isink", "trim_jsc", "trim_iscaler", "trim_jvpr",
-           "trim_gm")}
+BAND = 1 / 1.0 - 1 / 1e4
 
 
-def input_power(keys):
-    power = 0.0
-    for key in keys:
-        conductance = logged[key].get(chosen.key)
-        if conductance is None:
-            sys.exit(f"error: no {key} line for code {chosen.key}")
-        power += 4 * BOLTZMANN * temperature * abs(conductance) / (2 * math.pi * C1) ** 2 \
-            * (1 / 1.0 - 1 / 1e4)
-    return power
+def input_power(conductance):
+    return 4 * BOLTZMANN * temperature * abs(conductance) / (2 * math.pi * C1) ** 2 * BAND
 
 
-junction_power = input_power(("trim_gxp", "trim_gxn"))
-channel_power = input_power(("trim_gpp", "trim_gpn"))
+pair_conductance = 2 * math.pi * chosen.value * C1 / mid_gain
+channel_power = 2 * input_power(pair_conductance)
+
+# Junctions on X from the netlist that this run simulated, each device
+# simulated alone at the corner; a middle node M reaches X through one device
+# of its pair, so its junctions count a quarter.
+netlist = os.environ.get("SIGNOFF_NETLIST")
+if not netlist:
+    sys.exit("error: SIGNOFF_NETLIST is not set")
+# The deck itself holds the core's schematic; signoff's cells take its place
+# once the core is drawn.
+subcircuits = read_subcircuits(folder / "run.sp") | read_subcircuits(pathlib.Path(netlist))
+devices = flat_devices(subcircuits)
+ports = set(subcircuits[CORE][0])
+voltage = {key: log_values(folder, f"trim_v_{key}")[None] for key in ("xp", "xn", "vcm", "vpr")}
+groups, labels = [], []
+for side in ("xp", "xn"):
+    found = junctions_on(devices, side)
+    if not found:
+        sys.exit(f"error: no device of {CORE} has a junction on {side.upper()}")
+    groups.append((found, voltage[side], voltage["vcm"]))
+    labels.append(side)
+middles = middle_nets(devices, "vpr", ports)
+if not middles:
+    sys.exit(f"error: no middle node of a pseudo-resistor pair was found in {CORE}")
+for middle in middles:
+    groups.append((junctions_on(devices, middle), voltage["vcm"], voltage["vcm"]))
+    labels.append(middle)
+conductance, current = junction_conductance(run_header(folder), groups, folder, "x")
+middle_conductance = sum(conductance[2:]) / len(middles)
+junction_x = {side: conductance[index] + middle_conductance / 4
+              for index, side in enumerate(labels[:2])}
+junction_power = sum(input_power(value) for value in junction_x.values())
 
 # ---- Operating point of the gate bias at every code ---------------------------
+logged = {key: log_values(folder, key) for key in
+          ("trim_vcm_vpr", "trim_idac", "trim_isink", "trim_jsc", "trim_iscaler", "trim_jvpr")}
+
 # In a true operating point the DAC cascode carries what its sink and the
 # sink's drain junction take; a false one leaves VPR at VCM with the two apart.
 cascode, sink, sink_junction = logged["trim_idac"], logged["trim_isink"], logged["trim_jsc"]
@@ -164,27 +198,29 @@ if DEFAULT_CODE in fhp:
 for code in (0, 15):
     if code in fhp:
         report(f"fhp_code{code}_hz", fhp[code])
-report("noise_uvrms", 1e6 * noise[chosen.key])
+report("noise_uvrms", 1e6 * noise)
 report("noise_junction_uvrms", 1e6 * math.sqrt(junction_power))
-report("noise_with_junctions_uvrms", 1e6 * math.sqrt(noise[chosen.key] ** 2 + junction_power))
+report("noise_with_junctions_uvrms", 1e6 * math.sqrt(noise ** 2 + junction_power))
 report("noise_pr_channel_uvrms", 1e6 * math.sqrt(channel_power))
 report("noise_estimated_uvrms",
-       1e6 * math.sqrt(noise[chosen.key] ** 2 + junction_power + channel_power))
+       1e6 * math.sqrt(noise ** 2 + junction_power + channel_power))
 
-# ---- Leakage on X, M and VPR at codes 0, default and 15 ----------------------
+# ---- Leakage on X, M and VPR -------------------------------------------------
+report("x_junction_conductance_fs", 1e15 * junction_x["xp"])
+report("m_junction_conductance_fs", 1e15 * middle_conductance)
+report("x_junction_current_fa", 1e15 * current[0])
+report("x_minus_out_mv", 1e3 * log_values(folder, "trim_vxp_out")[None])
+report("pair_conductance_fs", 1e15 * pair_conductance)
 REPLICAS = 128
 SCALER_RATIO = 34
 replica_junction = replica_unit_junction(folder)
 for code in (0, DEFAULT_CODE, 15):
     values = {key: logged[key].get(code) for key in
-              ("trim_ixp", "trim_vxp_out", "trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_jsc",
-               "trim_iscaler", "trim_gm")}
+              ("trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_jsc", "trim_iscaler")}
     missing = [key for key, value in values.items() if value is None]
     if missing or code not in replica_junction:
         sys.exit(f"error: code {code} has no {', '.join(missing) or 'replica junction'} line")
     vpr_junction = values["trim_jvpr"] + values["trim_jsc"] + REPLICAS * replica_junction[code]
-    report(f"x_junction_current_code{code}_fa", 1e15 * values["trim_ixp"])
-    report(f"x_minus_out_code{code}_mv", 1e3 * values["trim_vxp_out"])
     report(f"vcm_minus_vpr_code{code}_v", values["trim_vcm_vpr"])
     report(f"vpr_dac_current_code{code}_pa", 1e12 * values["trim_idac"])
     report(f"vpr_junction_current_code{code}_pa", 1e12 * vpr_junction)
@@ -195,8 +231,7 @@ for code in (0, DEFAULT_CODE, 15):
     report(f"dac_scaling_error_code{code}_pct",
            100 * (SCALER_RATIO * values["trim_idac"] / values["trim_iscaler"] - 1))
     report(f"vpr_junction_share_code{code}_pct", 100 * abs(vpr_junction / values["trim_idac"]))
-    report(f"m_junction_conductance_code{code}_ps", 1e12 * values["trim_gm"])
 
 # ---- Each block's share of the noise at the chosen code ----------------------
-for group, share in noise_shares(folder / f"trim_noise_{chosen.key}.txt").items():
+for group, share in noise_shares(folder / "trim_noise.txt").items():
     report(f"noise_share_{group}_pct", share)

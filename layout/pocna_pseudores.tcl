@@ -19,6 +19,9 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+file mkdir build/layout
+cd build/layout
+
 # Cells left from an earlier run would be loaded and drawn over
 file delete -force pocna_pr_pair.mag pocna_pr_switch.mag pocna_pseudores.mag
 

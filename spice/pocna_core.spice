@@ -20,16 +20,4 @@ xrfn   XN OUTP VPR FSB VCM                          pocna_pseudores
 xrtp   TP VCM  VPR FSB VCM                          pocna_pseudores
 xrtn   TN VCM  VPR FSB VCM                          pocna_pseudores
 
-*---- Estimated wire loads -----------------------------------------------------
-* Schematic estimates of routing and MIM bottom plates. They are removed when
-* the extracted core takes this netlist's place.
-cwxp   XP   VSS  5f
-cwxn   XN   VSS  5f
-cwtp   TP   VSS  12f
-cwtn   TN   VSS  12f
-cwop   OUTP VSS  25f
-cwon   OUTN VSS  25f
-cbxp   XP   OUTN 0.2f
-cbxn   XN   OUTP 0.2f
-
 .ends pocna_core
