@@ -50,7 +50,7 @@ build/rtl/pocna_wake.vvp: rtl/pocna_wake.sv
 
 # ---- Channel at tt -----------------------------------------------------------
 .PHONY: build tt
-build: netlist rtl
+build: netlist rtl layout
 
 tt: build
 	signoff sim signoff/pocna.toml wake --corner tt --samples 0

@@ -78,11 +78,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt3 dc = $&level3
   op
 
-  * Gate bias: VCM - VPR, the DAC current, and the junctions on VPR other
+  * Gate bias: VCM - VPR, the DAC current, and the junctions on VPR and RD other
   * than the 128 replica drains, which the show lines give one unit of
   let vsg = v(xdut.vcm) - v(xdut.vpr)
   let idac = @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
-  let jvpr = @m.xdut.xgate.xmpk.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let jvpr = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[ibd]
   echo "trim_vcm_vpr $code $&vsg"
   echo "trim_idac $code $&idac"
   * XMC is fully on, so SC is VPR and the drain junction of the sink XMO

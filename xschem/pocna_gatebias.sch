@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 920 30 0 1 {name=l60 lab=P}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l61 lab=P}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l63 lab=VDD}
-T {150 to 1 into GN} 1050 -30 0 0 0.25 0.25 {}
+T {150 to 1 into GD} 1050 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MPO
 W=1
 L=2
@@ -275,7 +275,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 230 0 1 {name=l64 lab=GN}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l64 lab=GD}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l65 lab=P}
 C {devices/lab_pin.sym} 920 170 0 1 {name=l66 lab=VDD}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l67 lab=VDD}
@@ -293,12 +293,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 370 0 1 {name=l68 lab=GN}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l68 lab=GD}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l69 lab=GN}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l70 lab=VS}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l71 lab=VSS}
 T {34 to 1 into SC. Units match MO, drain junctions included,
-so the output drain leakage cancels against the diode's} 1050 370 0 0 0.25 0.25 {}
+so the output drain leakage cancels against the diode's.
+Drains on GD, so that MGN can leave GN on its 1 pF of gates} 1050 370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=MO
 W=0.42
 L=8
@@ -334,11 +335,12 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 830 0 1 {name=l76 lab=SC}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l77 lab=VSS}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l78 lab=VPR}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l79 lab=VPR}
-T {Cascode in its own n-well at VPR: keeps every n+ junction
-off VPR. Enclosed drain island on SC, source ring at zero bias} 1050 770 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l77 lab=HOLD}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l78 lab=RD}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l79 lab=RD}
+T {Cascode and DAC switch in its own n-well at RD. Every n+ junction
+stays off RD and VPR. Enclosed drain island on SC, source ring at
+zero bias. HOLD at VDD turns the DAC path off} 1050 770 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MF
 W=4
 L=0.5
@@ -378,49 +380,65 @@ C {devices/lab_pin.sym} 880 1200 0 0 {name=l85 lab=IGB}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l86 lab=VSS}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l87 lab=VSS}
 T {3 nA follower bias} 1050 1170 0 0 0.25 0.25 {}
-T {Replica and power-down parking} 1760 -130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=XR[127:0]
-W=7.16
-L=1.5
+T {Replica and hold of VCM - VPR} 1760 -130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=XR[127:0]
+W=0.42
+L=4
 nf=1
 mult=1
-ad=0.0841
-pd=0
-as=3.54
-ps=1.3
+ad=0.061
+pd=0.71
+as=0.061
+ps=0.71
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l88 lab=VPR}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l88 lab=RD}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l89 lab=VPR}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l90 lab=VCM}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l91 lab=VCM}
-T {Replica, 128 separate copies of MA of pocna_pseudores with the
-drain island on VPR. 128 keeps the DAC output above its
-junction leakage at ff, 70 C} 1950 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MPK
-W=2.56
+T {Replica, 128 copies of MA of pocna_pseudores, in rows whose
+contacted diffusions are each shared by two gates. Thick oxide
+keeps the drains' leakage under 5% of the DAC current at ff, 70 C} 1950 -30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MRD
+W=0.84
 L=0.35
-nf=1
+nf=2
 mult=1
-ad=0.0841
-pd=0
-as=1.48
-ps=6.28
+ad=0.122
+pd=1.42
+as=0.244
+ps=2.84
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l92 lab=VPR}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l93 lab=PARKB}
-C {devices/lab_pin.sym} 1820 270 0 1 {name=l94 lab=VCM}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l93 lab=HOLD}
+C {devices/lab_pin.sym} 1820 270 0 1 {name=l94 lab=RD}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l95 lab=VCM}
-T {Parks VPR at VCM while ENB or FS is high, so the
-pseudo-resistors are off when fast-settle opens} 1950 270 0 0 0.25 0.25 {}
-T {PARKB = NOR(ENB, FS)} 1760 470 0 0 0.3 0.3 {}
+T {Opens the replica's drain from its gate while HOLD is high, so no
+channel passes current between VPR and VCM. Carries no DC current,
+0.17 Mohm at tt and about 20 Mohm at ss, 0 C, against 60 Gohm of 1/gm.
+LVT in the well at VCM: the VPR diffusion between the fingers has
+0.58 um of field edge, about 5 fA at ff, 70 C against 23 fA of budget} 1950 270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CH
+model=cap_mim_m3_1
+W=44.5
+L=44.5
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2800 -30 0 1 {name=l112 lab=VPR}
+C {devices/lab_pin.sym} 2800 30 0 1 {name=l113 lab=VCM}
+T {Hold capacitor, 4.0 pF. The replica's gates give VPR only 0.6 pF,
+and the 30 fF of RD and the edges of HOLD would then move VCM - VPR
+by 5 mV at each hold. 4.6 pF in all allows 23 fA of leakage for 5 mV in 1 s.
+Bottom plate on VCM} 2900 -30 0 0 0.25 0.25 {}
+T {HOLDB = NOR(ENB, FS), HOLD its inverse} 1760 470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MN1
 W=0.42
 L=0.15
@@ -453,7 +471,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 730 0 1 {name=l100 lab=PARKB}
+C {devices/lab_pin.sym} 1820 730 0 1 {name=l100 lab=HOLDB}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l101 lab=FS}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l102 lab=NA}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l103 lab=VDD}
@@ -471,7 +489,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 820 0 1 {name=l104 lab=PARKB}
+C {devices/lab_pin.sym} 1820 820 0 1 {name=l104 lab=HOLDB}
 C {devices/lab_pin.sym} 1780 850 0 0 {name=l105 lab=ENB}
 C {devices/lab_pin.sym} 1820 880 0 1 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 1820 850 0 1 {name=l107 lab=VSS}
@@ -489,7 +507,65 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 920 0 1 {name=l108 lab=PARKB}
+C {devices/lab_pin.sym} 1820 920 0 1 {name=l108 lab=HOLDB}
 C {devices/lab_pin.sym} 1780 950 0 0 {name=l109 lab=FS}
 C {devices/lab_pin.sym} 1820 980 0 1 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 1820 950 0 1 {name=l111 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=MI1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.12
+pd=1.0
+as=0.12
+ps=1.0
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1130 0 1 {name=l114 lab=HOLD}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=l115 lab=HOLDB}
+C {devices/lab_pin.sym} 1820 1070 0 1 {name=l116 lab=VDD}
+C {devices/lab_pin.sym} 1820 1100 0 1 {name=l117 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1200 0 0 {name=MI2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.12
+pd=1.0
+as=0.12
+ps=1.0
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 1170 0 1 {name=l118 lab=HOLD}
+C {devices/lab_pin.sym} 1780 1200 0 0 {name=l119 lab=HOLDB}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l120 lab=VSS}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=l121 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1400 0 0 {name=MGN
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.12
+pd=1.0
+as=0.12
+ps=1.0
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 1370 0 1 {name=l122 lab=GD}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=l123 lab=HOLDB}
+C {devices/lab_pin.sym} 920 1430 0 1 {name=l124 lab=GN}
+C {devices/lab_pin.sym} 920 1400 0 1 {name=l125 lab=VSS}
+T {Opens MD3's drains from GN while HOLD is high, so the DAC's
+gates keep their value and MO is back once P and VS are, a few
+hundred us after release instead of about 20 ms. VGS 1.6 V when
+closed. One n+ diffusion on GN, under 1 fA at 27 C on 1 pF} 1050 1370 0 0 0.25 0.25 {}

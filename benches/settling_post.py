@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# settling_post.py: VCM - VPR and fHP after power-down
+# ------------------------------------------------------------------------------
+
+import math
+import re
+import sys
+
+import numpy as np
+
+from _run import log_values, report, run_folder
+from pocna import MeasurementError, WrdataError, edge_frequency, read_wrdata
+
+TPD = 200e-6
+HOLD_RUNS = [("10ms", 10e-3), ("1s", 1.0)]
+COLD_RELEASE = 105e-6
+SETTLED_MV = 5.0
+CODE_RATIO = 6 / 5
+
+
+def value_at(data, name, time):
+    times = data.scale
+    if not times[0] <= time <= times[-1]:
+        raise MeasurementError(f"{data.path}: {time:g} s lies outside the run")
+    return float(np.interp(time, times, data.vector(name)))
+
+
+def average(data, name, start, stop):
+    times = data.scale
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError(f"{data.path}: fewer than two points between {start:g} and {stop:g} s")
+    return float(np.trapezoid(data.vector(name)[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
+
+
+def settled_after(data, name, reference, release, band):
+    """First time after release from which the vector stays within band of reference."""
+    times = data.scale
+    error = np.abs(data.vector(name) - reference)
+    after = times >= release
+    outside = np.flatnonzero(after & (error > band))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == times.size - 1:
+        raise MeasurementError(f"{data.path}: still {error[-1] * 1e3:.3g} mV away at the end of the run")
+    return float(times[last + 1] - release)
+
+
+def run_times(folder):
+    """Transient times from the rusage lines, one per transient.
+
+    Each run follows a reset, so each circuit counts its own time.
+    """
+    text = (folder / "run.log").read_text(errors="replace")
+    times = [float(match) for match in
+             re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)]
+    if len(times) != 3:
+        sys.exit(f"error: expected 3 transient times in run.log, found {len(times)}")
+    return times
+
+
+folder = run_folder()
+try:
+    vd_awake = log_values(folder, "settling_vd_awake")[None]
+    vd_code5 = log_values(folder, "settling_vd_code5")[None]
+    n_vt = (vd_code5 - vd_awake) / math.log(CODE_RATIO)
+    if not 0.02 < n_vt < 0.08:
+        raise MeasurementError(f"n Vt of {n_vt * 1e3:.3g} mV from codes 4 and 5 is not plausible")
+
+    ac = read_wrdata(folder / "settling_ac.txt", vectors=["gain"], scale="frequency")
+    magnitude_db = 20 * np.log10(np.abs(ac.vector("gain")))
+    fhp_awake = edge_frequency(ac.scale, magnitude_db, magnitude_db.max() - 10 * math.log10(2),
+                               "rising", decibels=True)
+
+    times = run_times(folder)
+    report("vd_awake_v", vd_awake)
+    report("n_vt_mv", n_vt * 1e3)
+    report("fhp_awake_hz", fhp_awake)
+
+    for (label, sleep), seconds in zip(HOLD_RUNS, times):
+        data = read_wrdata(folder / f"settling_{label}.txt", vectors=["vd", "imrd"], scale="time")
+        release = TPD + sleep
+        vd_entry = value_at(data, "vd", TPD - 1e-6)
+        vd_release = value_at(data, "vd", release - 1e-6)
+        vd_1ms = value_at(data, "vd", release + 1e-3)
+        error_mv = (vd_1ms - vd_awake) * 1e3
+        report(f"vd_entry_{label}_v", vd_entry)
+        report(f"vd_release_{label}_v", vd_release)
+        report(f"vd_1ms_{label}_v", vd_1ms)
+        report(f"error_1ms_{label}_mv", error_mv)
+        report(f"fhp_1ms_{label}_hz", fhp_awake * math.exp((vd_1ms - vd_awake) / n_vt))
+        report(f"ihold_{label}_fa", average(data, "imrd", TPD + 0.1 * sleep, release - 1e-6) * 1e15)
+        report(f"run_time_{label}_s", seconds)
+
+    cold = read_wrdata(folder / "settling_cold.txt", vectors=["vd"], scale="time")
+    report("vd_1ms_cold_v", value_at(cold, "vd", COLD_RELEASE + 1e-3))
+    report("settling_cold_s", settled_after(cold, "vd", vd_awake, COLD_RELEASE, SETTLED_MV * 1e-3))
+    report("run_time_cold_s", times[2])
+except (MeasurementError, WrdataError) as error:
+    sys.exit(f"error: {error}")
