@@ -164,3 +164,26 @@ Benches
   the current plot, not the DC voltage, and the posts read nonsense. Fix:
   each deck runs ``op`` and reads node voltages in that plot, with ``let``
   copies taken before the next analysis.
+* **Enclosed gates cannot be drawn.** The first pseudo-resistor kept X and M
+  inside ring gates, which Magic's full rules refuse (poly.11). Fix: the pair
+  is one straight thick-oxide stripe of two 0.42/4 gates with M left
+  unwired between them, and the fast-settle switch is a separate two-finger
+  LVT device with X between its fingers. The replica takes the same thick
+  unit. The noise row then misses at ff_hot (9.21 uV, signoff run of
+  signoff/pocna.toml), because the switch's thin-oxide X diffusion conducts
+  0.20 pS at 70 C. Three switch variants are recorded in
+  doc/runs/noise-attempts.txt and the row is listed in signoff/pending.
+* **Junction estimate cut short.** The first run of the reworked trim post
+  gave 2.5 pS on X at tt. The junction deck had lost the corner's option
+  and temperature lines, because the header was cut at the first include
+  whose name ends in cells.spice, which is the kit's specialized_cells.spice.
+  ngspice's default gmin of 1 pS then stood in every junction. Fix: the
+  header ends at the line that includes exactly cells.spice.
+* **Stale cells in Magic.** ``load CELL -force`` reads a .mag left by an
+  earlier run, so a second run drew every device twice and LVS failed.
+  Fix: each script deletes the .mag files it writes before drawing.
+* **Held VCM - VPR moved by the hold edges.** With the replica's gates
+  alone on VPR (about 0.6 pF), the HOLD edges and the 30 fF of node RD moved
+  VCM - VPR by 6.6 mV (settling bench at tt, schematic). Fix: a 4 pF MIM
+  capacitor from VPR to VCM. It slows the first wake after power-up to
+  2.5 s at tt, which is listed with review_settling in signoff/pending.
