@@ -27,7 +27,7 @@ Every figure below is from one run, `signoff run signoff/pocna.toml` (the sign-o
 | fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.926 Hz | ff_hot | 0.926 to 0.984 | met |
 | fHP trimmed, mismatch | 0.5 to 2 Hz | 0.900 Hz | tt sample 4 | 0.900 to 1.111 | met |
 | fHP at the default code, before trim (stretch) | none | | | 0.843 to 1.178 Hz; mismatch 0.697 to 1.391 | measured |
-| Input noise, 1 Hz to 10 kHz, .noise | at most 7 uVrms | 5.01 uVrms | ff_hot | 3.75 to 5.01 | met |
+| Input noise, 1 Hz to 10 kHz, estimate with junctions and pseudo-resistor channel noise | at most 7 uVrms | 9.21 uVrms | ff_hot | 5.72 to 9.21 | missed at ff_hot, pending |
 | Input noise at typical (stretch) | at most 5 uVrms | 4.21 uVrms | tt | | met |
 | Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 40.891 dB | tt | | met |
 | Whole-channel gain after wake-up | 40.2 to 42.2 dB | 40.807 dB | ff_hot | 40.807 to 40.910 | met |
@@ -44,6 +44,10 @@ Every figure below is from one run, `signoff run signoff/pocna.toml` (the sign-o
 | Sequencer bench, reset, route, setup, hold | | | | | pending: not built |
 
 Three figures stand beside the table. The noise row is met by .noise, but .noise leaves out most of the pseudo-resistors' channel noise (doc/design_notes.rst). The trim bench adds it from the operating point, which gives 6.86 uVrms at ff_hot and 6.36 uVrms at tt (same run, noise_estimated_uvrms). THD is a stretch row and misses for the cause given in the design notes. At 70 C the drain junction of the DAC sink draws 52 fA from VPR, 30 % of its current at code 0 (same run, vpr_junction_share), which is on the pending list. Runs outside sign-off are recorded in doc/runs/: `make wake-release` (baseline 31.2 mV when the sine starts at release, design review R7) and `make replica` (design review R11).
+
+### Drawn core
+
+The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the run of 2026-12-24, DRC, LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.99 to 41.09 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. The noise estimate misses at ff_hot (9.40 uVrms against 7, extracted), because the LVT fast-settle switch's diffusion on X leaks 0.20 pS at 70 C. Its three recorded attempts are in doc/runs/noise-attempts.txt, and the noise against temperature is in doc/runs/noise-temperature.txt (the limit holds up to about 50 C). The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF. The core is 194.8 by 526.1 um. signoff/pocna.toml still simulates the core's schematic, and the rows of the table above come from it. The noise row is from the run of 2026-12-24 with the thick-oxide pseudo-resistors; the other figures are from the earlier run on the first pseudo-resistor.
 
 ## Use
 
@@ -67,12 +71,14 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 | `make wake-release` | the wake bench at tt with the sine started at release (design review R7), recorded in doc/runs/wake-release.txt |
 | `make replica` | the replica against the pseudo-resistor at tt, ss_cold and ff_hot (design review R11), recorded in doc/runs/replica.txt |
 | `make blocks` | the block benches in benches/blocks/ at tt, logs in build/blocks/ |
+| `make layout` | the core's layout (build/layout/pocna_core.gds) and its schematic for LVS |
 
 ## Layout of the repository
 
 | Folder     | Contents                                                              |
 |------------|-----------------------------------------------------------------------|
 | xschem/    | Leaf schematics, and the script that writes the capacitor array       |
+| layout/    | Magic scripts of the drawn core and its blocks                        |
 | spice/     | pocna_core and pocna_channel, the levels above the leaves             |
 | rtl/       | pocna_wake, the wake-up sequencer                                     |
 | benches/   | ngspice decks of the sign-off benches and their Python posts          |
