@@ -135,13 +135,9 @@ echo "trim_noise_code $&code"
 let vxp = v(xdut.xcore.xp)
 let vxn = v(xdut.xcore.xn)
 let vcm = v(xdut.vcm)
-let vpr = v(xdut.vpr)
-let vfsb = v(xdut.fsb)
 echo "trim_v_xp $&vxp"
 echo "trim_v_xn $&vxn"
 echo "trim_v_vcm $&vcm"
-echo "trim_v_vpr $&vpr"
-echo "trim_v_fsb $&vfsb"
 let vxo = v(xdut.xcore.xp) - v(outn)
 echo "trim_vxp_out $&vxo"
 

@@ -92,11 +92,13 @@ def noise_shares(path):
 folder = run_folder()
 
 # ---- fHP of every code -------------------------------------------------------
-fhp = {}
+fhp, peak_gain = {}, {}
 for code in CODES:
     try:
         data = read_wrdata(folder / f"trim_ac_{code}.txt", vectors=["gain"], scale="frequency")
-        magnitude_db = 20 * np.log10(np.abs(data.vector("gain")))
+        magnitude = np.abs(data.vector("gain"))
+        peak_gain[code] = float(np.max(magnitude))
+        magnitude_db = 20 * np.log10(magnitude)
         mid_db = magnitude_db[-1]
         fhp[code] = edge_frequency(data.scale, magnitude_db, mid_db - 10 * math.log10(2),
                                    "rising", decibels=True)
@@ -123,9 +125,7 @@ if deck_code != chosen.key:
     sys.exit(f"error: the deck ran .noise at code {deck_code}, but code {chosen.key} "
              "gives the fHP nearest 1 Hz")
 noise = log_values(folder, "trim_noise")[None]
-
-data = read_wrdata(folder / f"trim_ac_{chosen.key}.txt", vectors=["gain"], scale="frequency")
-mid_gain = float(np.max(np.abs(data.vector("gain"))))
+mid_gain = peak_gain[chosen.key]
 
 # Two sources that .noise leaves out, both white currents into each X node,
 # referred to the input through C1 and integrated from 1 Hz to 10 kHz, both
@@ -156,24 +156,22 @@ if not netlist:
 subcircuits = read_subcircuits(folder / "run.sp") | read_subcircuits(pathlib.Path(netlist))
 devices = flat_devices(subcircuits)
 ports = set(subcircuits[CORE][0])
-voltage = {key: log_values(folder, f"trim_v_{key}")[None] for key in ("xp", "xn", "vcm", "vpr")}
-groups, labels = [], []
+voltage = {key: log_values(folder, f"trim_v_{key}")[None] for key in ("xp", "xn", "vcm")}
+groups = []
 for side in ("xp", "xn"):
     found = junctions_on(devices, side)
     if not found:
         sys.exit(f"error: no device of {CORE} has a junction on {side.upper()}")
     groups.append((found, voltage[side], voltage["vcm"]))
-    labels.append(side)
 middles = middle_nets(devices, "vpr", ports)
 if not middles:
     sys.exit(f"error: no middle node of a pseudo-resistor pair was found in {CORE}")
 for middle in middles:
     groups.append((junctions_on(devices, middle), voltage["vcm"], voltage["vcm"]))
-    labels.append(middle)
 conductance, current = junction_conductance(run_header(folder), groups, folder, "x")
 middle_conductance = sum(conductance[2:]) / len(middles)
 junction_x = {side: conductance[index] + middle_conductance / 4
-              for index, side in enumerate(labels[:2])}
+              for index, side in enumerate(("xp", "xn"))}
 junction_power = sum(input_power(value) for value in junction_x.values())
 
 # ---- Operating point of the gate bias at every code ---------------------------
