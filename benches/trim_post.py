@@ -98,9 +98,10 @@ for code in CODES:
         data = read_wrdata(folder / f"trim_ac_{code}.txt", vectors=["gain"], scale="frequency")
         magnitude = np.abs(data.vector("gain"))
         peak_gain[code] = float(np.max(magnitude))
+        # fHP lies 3 dB under the band's peak, as the deck measures it
         magnitude_db = 20 * np.log10(magnitude)
-        mid_db = magnitude_db[-1]
-        fhp[code] = edge_frequency(data.scale, magnitude_db, mid_db - 10 * math.log10(2),
+        fhp[code] = edge_frequency(data.scale, magnitude_db,
+                                   float(np.max(magnitude_db)) - 10 * math.log10(2),
                                    "rising", decibels=True)
     except MeasurementError as error:
         print(f"note: code {code} gives no fHP in the sweep ({error})")

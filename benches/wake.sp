@@ -86,9 +86,8 @@ save outp outn vd en fs ready
 tran 0.5u 1.4m 0 1u uic
 let vout = v(outp) - v(outn)
 wrdata wake_tran.txt vout vd en fs ready
-let dvto_m2 = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
-let dvto_m3 = @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto]
-echo "wake_delvto 2 $&dvto_m2"
-echo "wake_delvto 3 $&dvto_m3"
+* same-die check, on a device outside the drawn core
+let dvto = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[delvto]
+echo "wake_delvto 1 $&dvto"
 .endc
 .end

@@ -7,15 +7,17 @@
 # the sequencer section gives way to fixed levels (EN high, FS low), the
 # analysis to an operating point and a 1 kHz AC run, and nothing else
 # changes, so the devices draw the same mismatch. The post checks that by
-# comparing the input pair's threshold shifts between the two runs.
+# comparing a bias device's threshold shift between the two runs.
 
 import os
+import pathlib
 import re
 import subprocess
 import sys
 
 import numpy as np
 
+from _junctions import flat_devices, read_subcircuits
 from _run import log_values, report, run_folder
 from pocna import MeasurementError, fit_tone, gain_db, read_wrdata
 
@@ -39,18 +41,37 @@ echo "wake_op_vod $&vod"
 ac lin 1 1k 1k
 let gain = db(v(outp) - v(outn))
 echo "wake_ac_gain_db $&gain"
-let dvto_m2 = @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto]
-let dvto_m3 = @m.xdut.xcore.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[delvto]
-echo "wake_delvto 2 $&dvto_m2"
-echo "wake_delvto 3 $&dvto_m3"
-* offset gain: the output's DC shift for 1 mV more threshold on one input
-let dvto_step = dvto_m2 + 1e-3
-alter @m.xdut.xcore.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[delvto] = $&dvto_step
+let dvto = @m.xdut.xbias.xm1.msky130_fd_pr__nfet_01v8[delvto]
+echo "wake_delvto 1 $&dvto"
+* offset gain: the output's DC shift for 1 mV more threshold on XP's side
+{offset_step}
 op
 let vod_step = v(outp) - v(outn)
 echo "wake_op_vod_step $&vod_step"
 .endc
 """
+
+# The input pair's XP side: every LVT device of the core whose gate is XP.
+INPUT_NET = "xp"
+INPUT_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def offset_step(folder):
+    """alter lines raising the threshold of the XP side by 1 mV, from the simulated netlist."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        sys.exit("error: SIGNOFF_NETLIST is not set")
+    subcircuits = read_subcircuits(folder / "run.sp") | read_subcircuits(pathlib.Path(netlist))
+    lines = []
+    for name, nodes, model, parameters in flat_devices(subcircuits):
+        if model == INPUT_MODEL and len(nodes) == 4 and nodes[1] == INPUT_NET:
+            probe = f"@m.xdut.xcore.{name}.m{model}[delvto]"
+            index = len(lines) // 2
+            lines.append(f"let dvto_{index} = {probe} + 1e-3")
+            lines.append(f"alter {probe} = $&dvto_{index}")
+    if not lines:
+        sys.exit(f"error: the core has no {INPUT_MODEL} with its gate on {INPUT_NET}")
+    return "\n".join(lines)
 
 
 def first_crossing(time, signal, level, rising):
@@ -63,7 +84,7 @@ def first_crossing(time, signal, level, rising):
     return float(time[edges[0]])
 
 
-def awake_deck(deck):
+def awake_deck(deck, folder):
     """The wake deck with the awake levels in place of the sequencer."""
     lines = deck.splitlines()
     controls = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
@@ -81,7 +102,8 @@ def awake_deck(deck):
             kept.append(line)
     if sorted(found) != sorted(SEQUENCER):
         sys.exit(f"error: run.sp does not hold the sequencer elements once each: {found}")
-    text = "\n".join(kept + AWAKE_LEVELS.splitlines() + AWAKE_ANALYSIS.splitlines()
+    analysis = AWAKE_ANALYSIS.replace("{offset_step}", offset_step(folder))
+    text = "\n".join(kept + AWAKE_LEVELS.splitlines() + analysis.splitlines()
                      + lines[ends[0] + 1:]) + "\n"
     if re.search(r"d_cosim", text):
         sys.exit("error: the awake reference deck still holds the sequencer")
@@ -92,7 +114,7 @@ def run_awake_reference(folder):
     deck = folder / "run.sp"
     if not deck.is_file():
         sys.exit(f"error: {deck} is missing")
-    (folder / "awake.sp").write_text(awake_deck(deck.read_text()))
+    (folder / "awake.sp").write_text(awake_deck(deck.read_text(), folder))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "awake.sp", "-o", "awake.log"], cwd=folder,
                             env=env, stdin=subprocess.DEVNULL, capture_output=True,
