@@ -40,15 +40,17 @@ xrfn   xn bp vpr fsb vcm                                           pocna_pseudor
 xrtp   tp vcm vpr fsb vcm                                          pocna_pseudores
 xrtn   tn vcm vpr fsb vcm                                          pocna_pseudores
 
-*---- Estimated wire loads, as in pocna_core -----------------------------------
-cwxp   xp    0     5f
-cwxn   xn    0     5f
-cwtp   tp    0     12f
-cwtn   tn    0     12f
-cwop   bp    0     25f
-cwon   bn    0     25f
-cbxp   xp    bn    0.2f
-cbxn   xn    bp    0.2f
+*---- Wire loads of the drawn core ---------------------------------------------
+* Each net's total extracted capacitance (signoff's extraction of pocna_core),
+* lumped to ground; only the X-to-output couplings are kept as couplings.
+cwxp   xp    0     278f
+cwxn   xn    0     283f
+cwtp   tp    0     145f
+cwtn   tn    0     141f
+cwop   bp    0     326f
+cwon   bn    0     319f
+cbxp   xp    bn    0.12f
+cbxn   xn    bp    0.12f
 
 *---- Probes -------------------------------------------------------------------
 vprp   bp    ap    dc 0 ac 0
