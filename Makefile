@@ -80,6 +80,31 @@ replica: build
 	  done; } > doc/runs/replica.txt
 	@cat doc/runs/replica.txt
 
+# VCM - VPR after release from sleeps of 10 ms and 1 s and from power-up, at
+# the three corners. No row uses the bench, so signoff run leaves it out.
+.PHONY: settling noise-temperature
+settling: build
+	@mkdir -p doc/runs
+	{ echo "# make settling: benches/settling.sp through signoff sim at tt, ss_cold and ff_hot"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/pocna.toml settling --corner $$corner --samples 0 2>&1; \
+	    echo "# $$corner: exit status $$?"; \
+	  done; } > doc/runs/settling.txt
+	@cat doc/runs/settling.txt
+
+# The noise estimate at tt process and 1.8 V against temperature
+NOISE_TEMPERATURES := 27 37 50 70
+noise-temperature: build
+	@mkdir -p doc/runs
+	{ echo "# make noise-temperature: signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=T"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks"; \
+	  for temp in $(NOISE_TEMPERATURES); do \
+	    signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=$$temp 2>&1; \
+	    echo "# $$temp C: exit status $$?"; \
+	  done; } > doc/runs/noise-temperature.txt
+	@cat doc/runs/noise-temperature.txt
+
 # Block benches used while designing, at tt, each in its own folder
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
 blocks: build

@@ -15,6 +15,7 @@ TPD = 200e-6
 HOLD_RUNS = [("10ms", 10e-3), ("1s", 1.0)]
 COLD_RELEASE = 105e-6
 SETTLED_MV = 5.0
+AFTER_RELEASE = [("0us", -1e-6), ("10us", 10e-6), ("100us", 100e-6), ("1ms", 1e-3), ("4ms", 4e-3)]
 CODE_RATIO = 6 / 5
 
 
@@ -84,11 +85,11 @@ try:
         vd_entry = value_at(data, "vd", TPD - 1e-6)
         vd_release = value_at(data, "vd", release - 1e-6)
         vd_1ms = value_at(data, "vd", release + 1e-3)
-        error_mv = (vd_1ms - vd_awake) * 1e3
         report(f"vd_entry_{label}_v", vd_entry)
         report(f"vd_release_{label}_v", vd_release)
         report(f"vd_1ms_{label}_v", vd_1ms)
-        report(f"error_1ms_{label}_mv", error_mv)
+        for tag, delay in AFTER_RELEASE:
+            report(f"error_{tag}_{label}_mv", (value_at(data, "vd", release + delay) - vd_awake) * 1e3)
         report(f"fhp_1ms_{label}_hz", fhp_awake * math.exp((vd_1ms - vd_awake) / n_vt))
         report(f"ihold_{label}_fa", average(data, "imrd", TPD + 0.1 * sleep, release - 1e-6) * 1e15)
         report(f"run_time_{label}_s", seconds)
