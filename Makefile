@@ -35,6 +35,9 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/pocna_core.gds: $(BLOCKS:%=build/layout/%.gds)
 
+# The OTA and CMFB draw their units through the shared device procedures
+build/layout/pocna_ota.gds build/layout/pocna_cmfb.gds: layout/devices.tcl
+
 # The core's schematic with its leaves, for LVS of the drawn core
 $(CORE_SCHEMATIC): spice/pocna_core.spice $(BLOCKS:%=build/xschem/%.spice)
 	@mkdir -p build/spice
