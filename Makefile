@@ -28,8 +28,11 @@ CORE_SCHEMATIC := build/spice/pocna_core.spice
 .PHONY: layout
 layout: build/layout/pocna_core.gds $(CORE_SCHEMATIC)
 
+# Magic exits 0 on a Tcl error, so the old GDS is removed first and a failed
+# script leaves no file for the test below.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
