@@ -62,7 +62,7 @@ proc mkdev {type params} {
   popstack
   set f [open $::DEVDIR/$gname.mag]
   set layer ""
-  set cols {}; set pcs {}; set xpc {}; set all {}
+  set cols {}; set pcs {}; set xpc {}
   foreach ln [split [read $f] "\n"] {
     if {[regexp {^<< (\S+) >>} $ln -> layer]} continue
     if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $ln -> a b c d]} {
@@ -72,14 +72,12 @@ proc mkdev {type params} {
         polycont {lappend pcs $r}
         xpolycontact {lappend xpc $r}
       }
-      if {$layer ne "checkpaint"} {lappend all $r}
     }
   }
   close $f
   set ::GEO($gname,cols) [lsort -real -index 0 $cols]
   set ::GEO($gname,pcs) [lsort -real -index 0 $pcs]
   set ::GEO($gname,xpc) [lsort -real -index 1 $xpc]
-  set ::GEO($gname,all) $all
   return $gname
 }
 proc place {g x y} {
@@ -141,7 +139,6 @@ proc row {units y0 lines glines} {
   set x [expr {-$w/2.0}]
   set top $y0
   set vx [dict create]
-  set gstrip {}
   foreach un $units {
     lassign $un g gn en on
     set cols $::GEO($g,cols)
@@ -224,7 +221,6 @@ proc build_groups {rowspecs groups {ystart 2.5} {minhw 0} {rgap 1.2}} {
   set ::XR [expr {$hw + 1.2}]
   set ::XCH [expr {$::XR + 2.0}]
   set y $ystart
-  set ::YBOT 0.0
   set ng [expr {[llength $groups]/3}]
   set gi 0
   foreach {gname wtype rnet} $groups {

@@ -59,7 +59,6 @@ mimcap 30 30 $cx           $cy2  1 OUTN VCMFB            ;# C2
 # Resistors
 # ==============================================================================
 set yr [expr {$cy2 + 18.0 + 4.0}]
-set p 1.4
 set yt [reschain 25   12 -31.5 $yr  1 VDD tailp]        ;# R2 300 um
 reschain         20.5 10 -13.5 $yr  1 diodesrc VSS      ;# R1 205 um
 reschain         20.5 10  13.5 $yr -1 dumpsrc VSS       ;# R4 205 um
