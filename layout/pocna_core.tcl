@@ -106,6 +106,13 @@ proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+proc track_tap {x y x_track} {
+    via1 $x $y
+    via2 $x $y
+    hwire metal3 $y $x $x_track 0.4
+    via3 $x_track $y
+}
+
 proc place {cell orientation x y} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     getcell $cell $orientation child 0 0 parent [grid $x] [grid $y]
@@ -240,26 +247,22 @@ foreach side {-1 1} {
     via3 $x_cap $y_x
     hwire metal3 $y_x $x_a $x_cap 0.4
     vwire metal3 $x_ota $ota_top [expr {$y_x + 0.2}] 0.6
-    vwire metal1 $x_a $y_x [expr {$y_rf - 2.0}] 0.23
-    via1 $x_a $y_x
-    via2 $x_a $y_x
 }
 
 foreach side {-1 1} y_t [list $y_tp $y_tn] {
     set x_a [expr {$side * ($x_rt - 9.0)}]
-    vwire metal1 $x_a $y_t [expr {$y_rt - 2.0}] 0.23
-    via1 $x_a $y_t
-    via2 $x_a $y_t
     hwire metal3 $y_t $x_a [expr {$side * 63.9}] 0.5
 }
 
 # ==============================================================================
-# Pseudo-resistor taps
+# Pseudo-resistor wiring
 # ==============================================================================
-# B, VW, VPR and FSB of each cell run out on metal2 or metal3 to the side
-# channel, under the metal4 tracks they cross.
-foreach side {-1 1} {
-    foreach {x_centre y_centre x_b_track} [list $x_rf $y_rf $x_out $x_rt $y_rt $x_vcm] {
+# A of each cell drops on metal1 to its X or T line. B, VW, VPR and FSB run
+# out on metal2 or metal3 to the side channel, under the metal4 tracks they
+# cross.
+proc pseudores_wiring {side y_t} {
+    global x_rf y_rf x_rt y_rt y_x x_out x_vcm x_vpr x_fsb
+    foreach {x_centre y_centre y_a x_b_track} [list $x_rf $y_rf $y_x $x_out $x_rt $y_rt $y_t $x_vcm] {
         set x_well   [expr {$side * ($x_centre - 6.375)}]
         set x_gate   [expr {$side * $x_centre}]
         set x_switch [expr {$side * ($x_centre - 9.0)}]
@@ -268,19 +271,16 @@ foreach side {-1 1} {
         set y_gate   [expr {$y_centre + 0.35}]
         set y_switch [expr {$y_centre + 4.0}]
 
+        vwire metal1 $x_switch $y_a [expr {$y_centre - 2.0}] 0.23
+        via1 $x_switch $y_a
+        via2 $x_switch $y_a
+
         hwire metal2 $y_b [expr {$side * ($x_centre + 4.22)}] [expr {$side * $x_b_track}] 0.3
         via2 [expr {$side * $x_b_track}] $y_b
         via3 [expr {$side * $x_b_track}] $y_b
 
-        via1 $x_well $y_well
-        via2 $x_well $y_well
-        hwire metal3 $y_well $x_well [expr {$side * $x_vcm}] 0.4
-        via3 [expr {$side * $x_vcm}] $y_well
-
-        via1 $x_gate $y_gate
-        via2 $x_gate $y_gate
-        hwire metal3 $y_gate $x_gate [expr {$side * $x_vpr}] 0.4
-        via3 [expr {$side * $x_vpr}] $y_gate
+        track_tap $x_well $y_well [expr {$side * $x_vcm}]
+        track_tap $x_gate $y_gate [expr {$side * $x_vpr}]
 
         via1 $x_switch $y_gate
         via2 $x_switch $y_gate
@@ -289,6 +289,9 @@ foreach side {-1 1} {
         via3 [expr {$side * $x_fsb}] $y_switch
     }
 }
+
+pseudores_wiring -1 $y_tp
+pseudores_wiring  1 $y_tn
 
 # ==============================================================================
 # Labels
