@@ -46,6 +46,15 @@ $(CORE_SCHEMATIC): spice/pocna_core.spice $(BLOCKS:%=build/xschem/%.spice)
 	@mkdir -p build/spice
 	cat $(BLOCKS:%=build/xschem/%.spice) spice/pocna_core.spice > $@
 
+# ---- Layout picture ----------------------------------------------------------
+PYTHON_EXE ?= python3
+
+.PHONY: plots
+plots: doc/layout.png
+
+doc/layout.png: doc/render_layout.py build/layout/pocna_core.gds
+	$(PYTHON_EXE) doc/render_layout.py build/layout/pocna_core.gds $@
+
 # ---- Sequencer ---------------------------------------------------------------
 .PHONY: rtl
 rtl: build/rtl/pocna_wake.vvp
