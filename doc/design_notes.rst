@@ -187,3 +187,18 @@ Benches
   VCM - VPR by 6.6 mV (settling bench at tt, schematic). Fix: a 4 pF MIM
   capacitor from VPR to VCM. It slows the first wake after power-up to
   2.5 s at tt, which is listed with review_settling in signoff/pending.
+* **Device probes inside the extracted core.** With the drawn core in
+  signoff/pocna.toml, the wake bench stopped at its first line that read
+  the input pair's threshold shift, because the extracted devices carry
+  Magic's names. Fix: the same-die check reads a device of the bias block,
+  which stays schematic, and the post finds the devices whose gate is XP
+  in the simulated netlist and steps their threshold for the offset gain.
+* **Trim code chosen twice.** Two of the ten mismatch samples at tt failed
+  in the trim post, because the deck chose its noise code with fHP 3 dB
+  under the band's peak and the post with fHP 3 dB under the gain at 1 kHz.
+  Codes 5 and 6 then stood 0.028 and 0.032 decades from 1 Hz. Fix: the post
+  refers fHP to the peak as well.
+* **Magic exits 0 on a script error.** A layout script with a missing brace
+  left the previous GDS in place and ``make layout`` reported success.
+  Fix: each layout rule deletes its GDS before Magic runs, so a failed
+  script leaves no file and the rule fails.
