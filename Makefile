@@ -74,7 +74,7 @@ tt: build
 # R7 of the design review: the wake bench with the sine started at release
 # (a zero crossing at release, not at the fast-settle edge). The baseline row
 # is expected to miss here; the record keeps the figures whatever they are.
-.PHONY: wake-release replica blocks
+.PHONY: wake-release replica crossings blocks
 wake-release: build
 	@mkdir -p doc/runs
 	{ echo "# make wake-release: signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8"; \
@@ -119,6 +119,25 @@ noise-temperature: build
 	    echo "# $$temp C: exit status $$?"; \
 	  done; } > doc/runs/noise-temperature.txt
 	@cat doc/runs/noise-temperature.txt
+
+# The shortest channel benches at the crossings of the specification's ranges,
+# which signoff/crossings/crossings.toml adds as corners. CI runs only
+# signoff/*.toml, so these corners never enter a sign-off run. Each crossing
+# runs alone, so that every row's verdict is printed for it. A miss or a
+# failed run fails the target once the record is written.
+CROSSINGS := ss_high_cold ff_low_hot ss_cold_rc_low ff_hot_rc_high
+crossings: build
+	@mkdir -p doc/runs
+	{ echo "# make crossings: signoff sim signoff/crossings/crossings.toml ac supply loop startup --corner CROSSING --samples 0 -j 2 --out build/signoff/crossings/CROSSING, for each of $(CROSSINGS)"; \
+	  echo "# run on $$(date -u +%Y-%m-%d)"; \
+	  echo "# pocna_core is the extracted drawn core, pocna_bias and pocna_gatebias are schematic, and the loop bench builds the loop from the core's leaf schematics"; \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/crossings.toml ac supply loop startup --corner $$corner \
+	      --samples 0 -j 2 --out build/signoff/crossings/$$corner 2>&1; \
+	    echo "# $$corner: exit status $$?, $$(head -1 build/signoff/crossings/$$corner/spec/ac/$$corner/run.sp | sed 's/^\* //')"; \
+	  done; } > doc/runs/crossings.txt
+	@cat doc/runs/crossings.txt
+	@! grep -q '^# .*exit status [1-9]' doc/runs/crossings.txt
 
 # Block benches used while designing, at tt, each in its own folder
 BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
