@@ -47,7 +47,7 @@ Three figures stand beside the table. The noise row is met by .noise, but .noise
 
 ### Drawn core
 
-The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the run of 2026-12-24, DRC, LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.99 to 41.09 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. The noise estimate misses at ff_hot (9.40 uVrms against 7, extracted), because the LVT fast-settle switch's diffusion on X leaks 0.20 pS at 70 C. Its three recorded attempts are in doc/runs/noise-attempts.txt, and the noise against temperature is in doc/runs/noise-temperature.txt (the limit holds up to about 50 C). The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF. The core is 194.8 by 526.1 um. signoff/pocna.toml still simulates the core's schematic, and the rows of the table above come from it. The noise row is from the run of 2026-12-24 with the thick-oxide pseudo-resistors; the other figures are from the earlier run on the first pseudo-resistor.
+The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the run of 2026-12-24, DRC, LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.99 to 41.09 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. The noise estimate misses at ff_hot (9.40 uVrms against 7, extracted), because the LVT fast-settle switch's diffusion on X leaks 0.20 pS at 70 C. Its three recorded attempts are in doc/runs/noise-attempts.txt, and the noise against temperature is in doc/runs/noise-temperature.txt (the limit holds up to about 50 C). The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF. The core is 194.8 by 526.1 um. `make crossings` runs the ac, supply, loop and startup benches with the extracted core (the loop bench builds the loop from the leaf schematics) at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-24 every row was met at every crossing. The least gain was 40.90 dB and the least upper corner 16.5 kHz, both at ff with high res and cap, and the least common-mode phase margin was 53.2 degrees at ss, 1.98 V, 0 C (doc/runs/crossings.txt). signoff/pocna.toml still simulates the core's schematic, and the rows of the table above come from it. The noise row is from the run of 2026-12-24 with the thick-oxide pseudo-resistors; the other figures are from the earlier run on the first pseudo-resistor.
 
 ## Use
 
@@ -70,6 +70,7 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 |---|---|
 | `make wake-release` | the wake bench at tt with the sine started at release (design review R7), recorded in doc/runs/wake-release.txt |
 | `make replica` | the replica against the pseudo-resistor at tt, ss_cold and ff_hot (design review R11), recorded in doc/runs/replica.txt |
+| `make crossings` | the ac, supply, loop and startup benches at the four crossings of the ranges, recorded in doc/runs/crossings.txt |
 | `make blocks` | the block benches in benches/blocks/ at tt, logs in build/blocks/ |
 | `make layout` | the core's layout (build/layout/pocna_core.gds) and its schematic for LVS |
 
