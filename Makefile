@@ -95,6 +95,11 @@ replica: build
 	  done; } > doc/runs/replica.txt
 	@cat doc/runs/replica.txt
 
+# Each run's figures come from its post's log, because signoff sim shortens
+# a long list of figures.
+RECORD_FIGURES = for log in $$(find $(1) -name post.log | sort); do \
+	  echo "[$$(basename $$(dirname $$log))]"; grep -E '^[a-z_0-9]+ = ' $$log; done
+
 # VCM - VPR after release from sleeps of 10 ms and 1 s and from power-up, at
 # the three corners. No row uses the bench, so signoff run leaves it out.
 .PHONY: settling noise-temperature
@@ -103,8 +108,10 @@ settling: build
 	{ echo "# make settling: benches/settling.sp through signoff sim at tt, ss_cold and ff_hot"; \
 	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks"; \
 	  for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/pocna.toml settling --corner $$corner --samples 0 2>&1; \
-	    echo "# $$corner: exit status $$?"; \
+	    signoff sim signoff/pocna.toml settling --corner $$corner --samples 0 \
+	      --out build/signoff/settling/$$corner > build/signoff/settling-$$corner.log 2>&1; \
+	    status=$$?; $(call RECORD_FIGURES,build/signoff/settling/$$corner); \
+	    echo "# $$corner: exit status $$status"; \
 	  done; } > doc/runs/settling.txt
 	@cat doc/runs/settling.txt
 
@@ -115,8 +122,12 @@ noise-temperature: build
 	{ echo "# make noise-temperature: signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=T"; \
 	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks"; \
 	  for temp in $(NOISE_TEMPERATURES); do \
-	    signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=$$temp 2>&1; \
-	    echo "# $$temp C: exit status $$?"; \
+	    signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=$$temp \
+	      --out build/signoff/noise-temperature/$$temp > build/signoff/noise-temperature-$$temp.log 2>&1; \
+	    status=$$?; grep '^row noise' build/signoff/noise-temperature-$$temp.log; \
+	    $(call RECORD_FIGURES,build/signoff/noise-temperature/$$temp) | \
+	      grep -E '^\[|^(fhp_hz|trim_code|noise_[a-z_]*uvrms|x_junction_conductance_fs) = '; \
+	    echo "# $$temp C: exit status $$status"; \
 	  done; } > doc/runs/noise-temperature.txt
 	@cat doc/runs/noise-temperature.txt
 
