@@ -31,6 +31,7 @@ NOISE_GROUPS = [
     ("gate_bias", ("xdut.xgate.",)),
     ("electrodes", ("rep", "ren")),
 ]
+INNER_GROUPS = ("input_pair", "ota_other", "cmfb", "feedback_pr", "tee_pr")
 
 
 def replica_unit_junction(folder):
@@ -80,12 +81,20 @@ def noise_shares(path):
         sys.exit(f"error: {path} has no onoise_total")
     shares = {group: 0.0 for group, _ in NOISE_GROUPS}
     shares["other"] = 0.0
+    matched = set()
     for device, value in power.items():
         # Kit devices are subcircuits: "m." or "r." leads their instance path
         path_name = device[2:] if device[1:2] == "." else device
         group = next((group for group, prefixes in NOISE_GROUPS
                       if path_name.startswith(prefixes)), "other")
         shares[group] += 100 * value / total
+        matched.add(group)
+    # The extracted core has no inner instance names, so its devices all fall
+    # into core_drawn; the groups inside it are then left out, not reported 0.
+    for group in INNER_GROUPS:
+        if group not in matched:
+            print(f"note: no device of group {group} in the noise print (an extracted core has no inner names)")
+            del shares[group]
     return shares
 
 
@@ -177,15 +186,19 @@ junction_power = sum(input_power(value) for value in junction_x.values())
 
 # ---- Operating point of the gate bias at every code ---------------------------
 logged = {key: log_values(folder, key) for key in
-          ("trim_vcm_vpr", "trim_idac", "trim_isink", "trim_jsc", "trim_iscaler", "trim_jvpr")}
+          ("trim_vcm_vpr", "trim_idac", "trim_isink", "trim_jsc", "trim_jmc", "trim_iscaler",
+           "trim_jvpr")}
 
-# In a true operating point the DAC cascode carries what its sink and the
-# sink's drain junction take; a false one leaves VPR at VCM with the two apart.
-cascode, sink, sink_junction = logged["trim_idac"], logged["trim_isink"], logged["trim_jsc"]
+# In a true operating point the DAC switch carries what its sink and the two
+# junctions on SC take; a false one leaves VPR at VCM with the two apart.
+# ngspice gives a reverse-biased junction a negative current in NMOS and PMOS
+# alike, though one takes current from its node and the other gives it.
+cascode, sink = logged["trim_idac"], logged["trim_isink"]
+sink_junction, switch_junction = logged["trim_jsc"], logged["trim_jmc"]
 for code in CODES:
-    if code not in cascode or code not in sink or code not in sink_junction:
+    if not all(code in values for values in (cascode, sink, sink_junction, switch_junction)):
         sys.exit(f"error: code {code} has no DAC branch currents")
-    taken = sink[code] - sink_junction[code]
+    taken = sink[code] - sink_junction[code] + switch_junction[code]
     if abs(cascode[code] - taken) > 0.1 * abs(cascode[code]):
         sys.exit(f"error: the operating point at code {code} is false: the DAC cascode "
                  f"carries {cascode[code]:.3g} A and its sink takes {taken:.3g} A")
@@ -215,15 +228,18 @@ SCALER_RATIO = 34
 replica_junction = replica_unit_junction(folder)
 for code in (0, DEFAULT_CODE, 15):
     values = {key: logged[key].get(code) for key in
-              ("trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_jsc", "trim_iscaler")}
+              ("trim_vcm_vpr", "trim_idac", "trim_jvpr", "trim_jsc", "trim_jmc", "trim_iscaler")}
     missing = [key for key, value in values.items() if value is None]
     if missing or code not in replica_junction:
         sys.exit(f"error: code {code} has no {', '.join(missing) or 'replica junction'} line")
-    vpr_junction = values["trim_jvpr"] + values["trim_jsc"] + REPLICAS * replica_junction[code]
+    # Every junction on the replica's path counts at its magnitude, whichever
+    # way it moves the DAC current.
+    vpr_junction = (abs(values["trim_jvpr"]) + abs(values["trim_jsc"]) + abs(values["trim_jmc"])
+                    + REPLICAS * abs(replica_junction[code]))
     report(f"vcm_minus_vpr_code{code}_v", values["trim_vcm_vpr"])
     report(f"vpr_dac_current_code{code}_pa", 1e12 * values["trim_idac"])
     report(f"vpr_junction_current_code{code}_pa", 1e12 * vpr_junction)
-    report(f"sc_junction_current_code{code}_pa", 1e12 * values["trim_jsc"])
+    report(f"sc_junction_current_code{code}_pa", 1e12 * (abs(values["trim_jsc"]) + abs(values["trim_jmc"])))
     # The GN diodes' junctions are meant to offset the sink's. The VPR current
     # against the scaler input over its ratio shows what is left, together
     # with the mirror's error from the diodes' low VDS.

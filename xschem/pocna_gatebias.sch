@@ -321,14 +321,14 @@ C {devices/lab_pin.sym} 920 600 0 1 {name=l75 lab=VSS}
 T {Narrow and long, so that it still controls
 a few hundred fA at ff, 70 C} 1050 570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 800 0 0 {name=MC
-W=2.56
+W=0.84
 L=0.35
-nf=1
+nf=2
 mult=1
-ad=0.0841
-pd=0
-as=1.48
-ps=6.28
+ad=0.244
+pd=2.84
+as=0.122
+ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -337,10 +337,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 920 830 0 1 {name=l76 lab=SC}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l77 lab=HOLD}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l78 lab=RD}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l79 lab=RD}
-T {Cascode and DAC switch in its own n-well at RD. Every n+ junction
-stays off RD and VPR. Enclosed drain island on SC, source ring at
-zero bias. HOLD at VDD turns the DAC path off} 1050 770 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l79 lab=VCM}
+T {DAC switch, two straight fingers with RD between them, in the
+well at VCM. HOLD at VDD turns the DAC path off, so the sink's
+drain junction leaves RD and VPR during the hold} 1050 770 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MF
 W=4
 L=0.5
@@ -402,18 +402,18 @@ C {devices/lab_pin.sym} 1820 0 0 1 {name=l91 lab=VCM}
 T {Replica, 128 copies of MA of pocna_pseudores, in rows whose
 contacted diffusions are each shared by two gates. Thick oxide
 keeps the drains' leakage under 5% of the DAC current at ff, 70 C} 1950 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MRD
-W=0.84
-L=0.35
-nf=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 300 0 0 {name=MRD
+W=0.42
+L=0.5
+nf=1
 mult=1
-ad=0.122
+ad=0.1218
 pd=1.42
-as=0.244
-ps=2.84
+as=0.1218
+ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l92 lab=VPR}
@@ -421,10 +421,9 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l93 lab=HOLD}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l94 lab=RD}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l95 lab=VCM}
 T {Opens the replica's drain from its gate while HOLD is high, so no
-channel passes current between VPR and VCM. Carries no DC current,
-0.17 Mohm at tt and about 20 Mohm at ss, 0 C, against 60 Gohm of 1/gm.
-LVT in the well at VCM: the VPR diffusion between the fingers has
-0.58 um of field edge, about 5 fA at ff, 70 C against 23 fA of budget} 1950 270 0 0 0.25 0.25 {}
+channel passes current between VPR and VCM. Carries no DC current.
+Thick oxide like the replica, in the well at VCM, so that its VPR
+drain leaks about 130 times less than an LVT drain at ff, 70 C} 1950 270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CH
 model=cap_mim_m3_1
 W=44.5
@@ -568,4 +567,5 @@ C {devices/lab_pin.sym} 920 1400 0 1 {name=l125 lab=VSS}
 T {Opens MD3's drains from GN while HOLD is high, so the DAC's
 gates keep their value and MO is back once P and VS are, a few
 hundred us after release instead of about 20 ms. VGS 1.6 V when
-closed. One n+ diffusion on GN, under 1 fA at 27 C on 1 pF} 1050 1370 0 0 0.25 0.25 {}
+closed. GN still droops by about 80 mV in a 1 s hold at tt, and the
+DAC is back 3 to 5 ms after release} 1050 1370 0 0 0.25 0.25 {}
