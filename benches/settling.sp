@@ -92,19 +92,19 @@ let gain = v(outp) - v(outn)
 wrdata settling_ac.txt gain
 
 * hold runs, 10 ms and 1 s of power-down
-save xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id]
+save xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 1u 15.2m 0 50u
 let vd = v(xdut.vcm) - v(xdut.vpr)
-let imrd = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id]
+let imrd = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata settling_10ms.txt vd xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn imrd
 rusage trantime
 
 alterparam sleep = 1
 reset
-save xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id]
+save xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 10u 1.0052 0 5m
 let vd = v(xdut.vcm) - v(xdut.vpr)
-let imrd = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id]
+let imrd = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata settling_1s.txt vd xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn imrd
 rusage trantime
 

@@ -82,7 +82,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * than the 128 replica drains, which the show lines give one unit of
   let vsg = v(xdut.vcm) - v(xdut.vpr)
   let idac = @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
-  let jvpr = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_g5v0d10v5[ibs] + @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[ibs]
+  let jvpr = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[ibs] + @m.xdut.xgate.xmc.msky130_fd_pr__pfet_01v8_lvt[ibs]
   echo "trim_vcm_vpr $code $&vsg"
   echo "trim_idac $code $&idac"
   * XMC is fully on, so SC is near VPR, and the drain junctions of the

@@ -202,3 +202,11 @@ Benches
   left the previous GDS in place and ``make layout`` reported success.
   Fix: each layout rule deletes its GDS before Magic runs, so a failed
   script leaves no file and the rule fails.
+* **Thick-oxide hold switch too weak after power-up.** A thick-oxide MRD
+  (0.42/0.5) cut its drain leakage on VPR, but in the cold start at ss_cold
+  it could not pass the DAC current while VPR slews down, so RD fell to
+  0.06 V and VCM - VPR was still 121 mV short after 5 s (settling bench,
+  extracted core). Fix: MRD stays LVT. The DAC switch MC became two
+  straight fingers in the VCM well, because its enclosed drain could not
+  be drawn, and that change alone took the error after 25 cycles of 2 ms
+  asleep and 2 ms awake at ff_hot from +27.5 mV to -1.5 mV.

@@ -402,18 +402,18 @@ C {devices/lab_pin.sym} 1820 0 0 1 {name=l91 lab=VCM}
 T {Replica, 128 copies of MA of pocna_pseudores, in rows whose
 contacted diffusions are each shared by two gates. Thick oxide
 keeps the drains' leakage under 5% of the DAC current at ff, 70 C} 1950 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 300 0 0 {name=MRD
-W=0.42
-L=0.5
-nf=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 300 0 0 {name=MRD
+W=0.84
+L=0.35
+nf=2
 mult=1
-ad=0.1218
+ad=0.122
 pd=1.42
-as=0.1218
-ps=1.42
+as=0.244
+ps=2.84
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l92 lab=VPR}
@@ -421,9 +421,10 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l93 lab=HOLD}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l94 lab=RD}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l95 lab=VCM}
 T {Opens the replica's drain from its gate while HOLD is high, so no
-channel passes current between VPR and VCM. Carries no DC current.
-Thick oxide like the replica, in the well at VCM, so that its VPR
-drain leaks about 130 times less than an LVT drain at ff, 70 C} 1950 270 0 0 0.25 0.25 {}
+channel passes current between VPR and VCM. Carries no DC current,
+but the DAC current while VPR slews after power-up, which a thick-oxide
+device cannot pass at ss, 0 C. LVT in the well at VCM: the VPR diffusion
+between the fingers has 0.58 um of field edge, about 5 fA at ff, 70 C} 1950 270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CH
 model=cap_mim_m3_1
 W=44.5
