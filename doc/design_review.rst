@@ -10,7 +10,11 @@ began. Each finding below was worked out as a concrete failing case by hand
 calculation. The table gives the case, its severity, the fix taken into the
 design (or the reason for none) and the bench or run that shows it. Findings
 R1 to R15 come from the first two rounds. S1 and S2 come from a later reading
-of the plan and the specification, in which nothing was simulated.
+of the plan and the specification, in which nothing was simulated. The rows
+L1 to L11 come from the review of the first build and of the revised plan
+(section 3), and the rows H1 to H9 from the review of the power-down hold
+and of the thick-oxide pseudo-resistor (section 4). Where a figure was read
+again on the drawn core, the Covered by column gives the later run.
 
 2 Findings
 ==========
@@ -33,12 +37,12 @@ The findings are listed in the table below.
      - Blocks fHP trim and noise at ff_hot
      - Pseudo-resistors and fast-settle switches are PMOS in one n-well at VCM.
        No NMOS diffusion touches X or T. The pseudo-resistor and replica devices
-       are standard pfet_01v8, because the LVT device conducts 8 pS at zero VSG.
-     - trim bench at tt, ss_cold and ff_hot: fhp_code{0,4,15}_hz,
-       x_junction_current_code{0,4,15}_fa (net junction current into X),
-       vcm_minus_vpr_code{0,4,15}_v. Signoff run of signoff/pocna.toml,
-       schematic: fHP 0.29 to 3.43 Hz from code 0 to 15 at ff_hot, junction
-       current into X near 3.1e-6 fA
+       are thick-oxide pfet_g5v0d10v5 since L6 (first standard pfet_01v8,
+       because the LVT device conducts 8 pS at zero VSG).
+     - trim bench at tt, ss_cold and ff_hot, fhp_code{0,15}_hz and
+       x_junction_current_fa. On the extracted core at ff_hot (trim bench,
+       2026-12-24): fHP 0.16 to 2.52 Hz from code 0 to 15, junction current
+       into X 0.066 fA
    * - R2
      - The feedback pseudo-resistor's noise refers to the input as
        4kT/(R (2 pi f C1)^2), 4.5 uV differential from 1 Hz at 27 C, seven times
@@ -59,10 +63,11 @@ The findings are listed in the table below.
      - Silicon can miss the noise row while .noise passes it
      - The trim post adds 4kT G0 of every junction on X from the operating point
        and prints it as noise_junction_uvrms beside noise_uvrms
-     - trim bench at all three corners, noise_junction_uvrms: 0.02 uV at tt
-       and ff_hot (signoff run of signoff/pocna.toml, schematic), since the
-       diffusions on X and M are islands enclosed by gates, with no field
-       edge
+     - trim bench at all three corners, noise_junction_uvrms. On the
+       extracted core (trim bench, 2026-12-24): 0.55 uV at tt, 0.09 uV at
+       ss_cold and 6.04 uV at ff_hot, from 201 fS of junction on X, which
+       is why the noise row misses at ff_hot (L6). The enclosed islands of
+       the first schematic gave 0.02 uV, but cannot be drawn
    * - R4
      - The NMOS folded sinks' flicker noise was left out. At 40 um2 each they add
        9.8 uV at ff_hot.
@@ -102,13 +107,15 @@ The findings are listed in the table below.
      - VPR parked at VCM settles for seconds after power-down.
      - Degrades wake-up, no row sees it
      - Superseded by R15
-     - fHP settling runs after 10 ms and 1 s sleeps, outside CI (not built yet)
+     - ``make settling`` (L1)
    * - R9
      - Capacitance from X to OUT adds to the 20 fF of feedback, 0.42 dB for each
        fF.
      - Can fail core_gain once extracted
      - Cb budgeted at 0.3 fF, C3 units and OUT routes kept away from X plates
-     - extracted core, C(XP,OUTN) and ac at ss_cold (layout not drawn yet)
+     - extraction of the drawn core: C(XP, OUTN) = C(XN, OUTP) = 0.122 fF;
+       core_gain 40.98 to 41.06 dB at the three corners (signoff run of
+       signoff/pocna_core.toml, 2026-12-24)
    * - R10
      - A linear model cannot record the 50 mV electrode step, which drives
        5.75 V of differential output.
@@ -130,31 +137,38 @@ The findings are listed in the table below.
      - With R13, blocks fhp_trimmed at ff_hot
      - Drains on VPR are few, long and between gate fingers, with under 10% of
        the replica current in junction leakage at 70 C
-     - trim bench at all three corners, vpr_junction_share_code{0,4,15}_pct
-       (signoff run of signoff/pocna.toml, schematic): at most 0.4 % at tt
-       and ss_cold, but 30 % at code 0 and 7 % at code 4 at ff_hot, almost
-       all from the drain junction of the DAC sink, which sits on VPR. The
-       GN diodes offset part of it: dac_scaling_error_code0_pct is 22 % at
-       ff_hot against 4 % at tt. Codes 0 to 2 miss the aim at 70 C, listed
-       as review_vpr_leakage in signoff/pending
+     - trim bench at all three corners, vpr_junction_share_code{0,4,15}_pct,
+       now the sum of every junction's magnitude on the replica's path. At
+       ff_hot on the present gate bias (doc/runs/vpr-leakage-attempts.txt):
+       68 % at code 0, 21 % at code 4 and 7 % at code 15, mostly the sink
+       XMO's n+ drain (52 fA) and the 128 replica drains (35 fA). The p+
+       junction of the DAC switch on SC offsets part of the sink's, so the
+       net DAC scaling error is 3.9 %, -0.3 % and 0.7 %. The aim misses at
+       70 C for codes 0 to 5; the trim lands on code 6. Listed as
+       review_vpr_leakage in signoff/pending
    * - R13
      - A middle node between two straight gates keeps 0.42 um of field edge,
        0.68 pS at 70 C, which forces noisier devices.
      - Blocks noise at ff_hot
-     - M is an island enclosed by the gates, with no field edge
-     - trim bench at ff_hot, m_junction_conductance_code{0,4,15}_ps from the
-       operating point: 2e-6 pS, no more than the 1e-18 S gmin that the
-       model adds to each of the two junctions on M (signoff run of
-       signoff/pocna.toml, schematic)
+     - M was first an island enclosed by the gates. That geometry cannot be
+       drawn (L6), so M now lies between two straight thick-oxide gates,
+       unwired, with the least field edge that straight gates allow
+     - trim bench at ff_hot on the extracted core,
+       m_junction_conductance_fs: 15.5 fS against about 270 fS per device
+       of the pair (2026-12-24)
    * - R14
      - Junctions on X and M multiply the OTA offset by 8 to 15 at 70 C, and the
        output drifts through the wake fit window.
      - Likely blocks wake_baseline_mismatch at ff_hot
-     - X enclosed by its gate as well as M
-     - wake bench at ff_hot, offset_gain 0.91; its six mismatch samples at
-       tt, wake_baseline_mismatch at most 3.61 mV against 10 mV (signoff run
-       of signoff/pocna.toml, schematic). Mismatch samples at ff_hot are not
-       run.
+     - X was first enclosed by its gate as well. That geometry cannot be
+       drawn (L6). X is now the contacted diffusion between the fast-settle
+       switch's two LVT fingers, joined in metal to the thick pair's end
+     - wake bench, offset_gain: 0.95 at tt on the extracted core, with
+       wake_baseline_mismatch at most 2.41 mV against 10 mV over six
+       samples (signoff sim of the wake bench at tt, 2026-12-24). At ff_hot
+       the junction on X (201 fS) against the pair's devices (about 276 fS
+       each) gives an estimated offset gain of about 2.6, by hand. Mismatch
+       samples at ff_hot are not run.
    * - R15
      - With realistic replica currents VPR settles slowly whatever its
        power-down state, and a VPR parked low leaves fHP near 490 Hz in the
@@ -162,15 +176,16 @@ The findings are listed in the table below.
      - Degrades wake_gain margin at ss_cold
      - VPR is held at VCM while fast-settle is closed, so the pseudo-resistors
        are off when it opens and VPR then falls at the DAC current
-     - wake bench at ss_cold; settling runs outside CI (not built yet)
+     - wake bench at ss_cold; ``make settling`` (L1, H1)
    * - S1
      - A trim search that changes the code with alterparam and reset may draw
        new mismatch at every code, so the code nearest 1 Hz could come from
        another die.
      - Would invalidate fhp_trimmed_mismatch
      - The trim bench changes the code with alter on the trim sources, with no
-       reset. Its post checks that an input device's threshold is the same at
-       all 16 codes and fails otherwise.
+       reset. Its post checks that a bias device's threshold is the same at
+       all 16 codes and fails otherwise. The device sits outside the drawn
+       core, whose extracted devices have no schematic names.
      - trim bench, every mismatch sample
    * - S2
      - Noise, bandwidth and gain with mismatch have no run on the extracted
@@ -179,4 +194,225 @@ The findings are listed in the table below.
      - Could sign off a layout that misses the noise row
      - When the core is drawn, its configuration carries the noise, bandwidth
        and mismatch-gain rows, run on the channel with the extracted core
-     - pocna_core configuration (not built yet, listed in signoff/pending)
+     - signoff/pocna_core.toml: core_gain_mismatch, core_bandwidth and
+       core_noise on the channel with the extracted core. The noise misses
+       at ff_hot (9.40 uV against 7) for the cause given under L6
+
+3 Review of the first build and of the revised plan
+===================================================
+
+The first build was read as a whole, and the plan as revised after it was
+read once more for faults between its parts. The table below gives each
+finding with the fix taken and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - After release VCM - VPR climbed from 0 to its awake 0.29 V over about
+       2.2 s at tt, so fHP stayed far from its trim for seconds after every
+       wake-up.
+     - Major for a duty-cycled channel
+     - The gate bias holds VCM - VPR on the replica's gates and a 4 pF MIM
+       capacitor CH through power-down and fast-settle (HOLD = OR(ENB, FS))
+     - ``make settling``, doc/runs/settling.txt (extracted core,
+       2026-12-24): 1 ms after release the error is -1.5 and -2.0 mV at
+       tt, -1.2 and -2.7 mV at ss_cold, -0.4 and -2.1 mV at ff_hot after
+       sleeps of 10 ms and 1 s. The cold start takes 2.6, 4.4 and 1.0 s to
+       come within 5 mV
+   * - L2
+     - The noise row judged .noise alone, which gives the pseudo-resistors'
+       channel noise at a small part of 4kT G and the junctions no shot
+       noise.
+     - The signed-off figure left out the largest source
+     - The rows noise, noise_typical and core_noise judge
+       noise_estimated_uvrms, .noise with both terms added from the
+       operating point
+     - trim bench on the extracted core: 6.30 uV at tt and 5.72 uV at
+       ss_cold, 9.37 uV at ff_hot, which misses (L6)
+   * - L3
+     - The DAC sink's drain junction drew 52 fA from VPR at ff_hot, 30 % of
+       the DAC current at code 0.
+     - Minor, shifts the low codes at 70 C
+     - The DAC switch MC opens while HOLD is high, so the sink's junction
+       leaves VPR during the hold. Awake it still reaches the replica's
+       path through MC
+     - trim bench, vpr_junction_share and dac_scaling_error (R12 row);
+       three variants in doc/runs/vpr-leakage-attempts.txt
+   * - L4
+     - corner_frequencies referred both corners to the gain at 1 kHz, 0.12 dB
+       under the band's peak for corners at 0.55 Hz and 6.1 kHz.
+     - Minor, optimistic near the 6 kHz limit
+     - Both corners are referred to the band's peak
+     - tests/test_bandpass.py,
+       test_corners_at_a_reference_are_referred_to_the_peak, which fails
+       on the old code
+   * - L5
+     - The OTA, CMFB and bias schematics are written by a script
+       (xschem/gen_amplifier.py), so they are not where a designer edits.
+     - Style
+     - Not fixed yet. The schematics are to become the source with the
+       scripts retired, with the netlists compared before and after
+     - the later schematic rework; listed in signoff/pending as
+       schematics_source
+   * - L6
+     - Enclosed gates are refused by Magic's full rules (poly.11), so X and
+       M keep field edge. With pfet_01v8 on X it conducts 0.91 pS at 70 C
+       and the noise estimate at ff_hot rises to about 12.2 uV.
+     - Major, noise row at ff_hot out of reach by analysis
+     - Pseudo-resistor pair in thick oxide (pfet_g5v0d10v5, 0.42/4, one
+       straight stripe, M unwired between the gates), the replica of the
+       same unit, and a two-finger LVT fast-settle switch with X between
+       its fingers
+     - core_noise and noise at every corner: 9.40 uV (extracted core,
+       signoff/pocna_core.toml) at ff_hot against 7, from 201 fS on X.
+       Three switch variants in doc/runs/noise-attempts.txt (best 7.54 uV
+       with a thick switch that cannot settle X).
+       ``make noise-temperature``: the limit holds up to about 50 C.
+       Listed in signoff/pending
+   * - L7
+     - With VPR and VCM held behind switches, the diode-connected replica and
+       the DAC's cascode still passed current between them, about 50 mV of
+       loss in a 1 s sleep.
+     - The L1 goal fails for 1 s sleeps
+     - MRD opens the replica's drain from VPR, MC opens the DAC from RD and
+       MGN opens the DAC's gate GN from its diodes while HOLD is high
+     - ``make settling``, ihold_{10ms,1s}_fa, the current through MRD
+       during the sleep: below 5 fA at every corner (doc/runs/settling.txt)
+   * - L8
+     - Replica drains with legal field edge leak more than the replica
+       conducts at 70 C.
+     - Major, blocks fhp_trimmed at ff_hot
+     - The replica is 128 of the thick-oxide pseudo-resistor unit with its
+       drawn ad and pd
+     - trim bench at ff_hot on the extracted core: fHP 0.16 to 2.52 Hz from
+       code 0 to 15 and 1.05 Hz at the chosen code 6; the 128 drains leak
+       35 fA (doc/runs/vpr-leakage-attempts.txt)
+   * - L9
+     - Devices of other kinds cannot share X's diffusion, and a wide switch
+       puts its X and OUT contacts side by side.
+     - Coupling and wake baseline at risk
+     - X is the middle diffusion of the LVT switch, joined in metal1 to the
+       end of the thick stripe. OUT leaves the switch on metal2 on the far
+       side
+     - DRC and LVS of pocna_core (signoff/pocna_core.toml); extraction:
+       C(XP, OUTN) = 0.122 fF, and 201 fS on X at ff_hot in the noise
+       estimate
+   * - L10
+     - The wake bench starts every node at 0, so the wake rows pass whatever
+       the hold does, and a d_cosim run of a 1 s sleep would take hours.
+     - The L1 fix would go unverified
+     - benches/settling.sp drives EN and FS from sources with the
+       sequencer's timing, starts from the awake operating point of the
+       same die and takes a 5 ms maximum step during a 1 s sleep. The cold
+       start is its own case
+     - doc/runs/settling.txt: 36 to 80 s of transient per hold run
+   * - L11
+     - The trim bench ran .noise at all 16 codes and read one.
+     - CI time
+     - The code is chosen from the 16 AC sweeps and .noise runs once
+     - benches/trim.sp; the trim bench's time in the CI log
+
+4 Review of the power-down hold and of the thick-oxide pseudo-resistor
+======================================================================
+
+Both changes alter the architecture, so they were reviewed against the
+specification and the earlier findings before sign-off. Eighteen concrete
+cases were worked through them, by hand and in simulation at tt, ss_cold
+and ff_hot on the extracted core, at code 4 and with no mismatch. Sleeps of
+10 ms and 1 s, every edge order of EN and FS, the wake after a held sleep,
+idd_pd through a 10 s sleep, the thick pair's region over the output swing,
+the LVT switch settling X at ss_cold (0.11 us) and C(XP, OUTN) passed. The
+failing cases are listed below. Mismatch samples, the crossings, the wake
+bench with the sequencer from a held start and hold runs at other codes
+were not run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Repeated short wake-ups: each release leaves a residual that the
+       0.3 s loop barely corrects while awake. After 25 cycles of 2 ms asleep
+       and 2 ms awake the error was +27.5 mV at ff_hot, -5.5 mV at tt and
+       -4.7 mV at ss_cold.
+     - fHP far from its trim in fast duty cycling
+     - The DAC switch MC was redrawn (H8), which cut its charge at release.
+       The residual left at tt and ss_cold comes from RD sharing its offset
+       with VPR, and is not fixed
+     - the same 25-cycle transient on the present gate bias, 2026-12-24:
+       -1.5 mV at ff_hot and -6.3 mV at tt after 25 cycles. A minimum awake
+       time per cycle is still to be set; listed as review_duty_cycle in
+       signoff/pending
+   * - H2
+     - A trim code changed during the hold keeps the old code's VCM - VPR:
+       after a change from code 4 to 8 the error 1 ms after release is -22 to
+       -27 mV, within 5 mV after about 0.3 s.
+     - The L1 goal does not cover it
+     - None in the circuit. A code change settles in the awake loop's time,
+       about 0.3 s after the next release
+     - to be stated in the datasheet (listed with datasheet in
+       signoff/pending)
+   * - H3
+     - The cold start after power-up takes 2.6 s at tt, 4.4 s at ss_cold
+       and 1.0 s at ff_hot to come within 5 mV.
+     - The first wake only
+     - None small: the DAC charges 4.6 pF at its sub-pA current
+     - ``make settling``, settling_cold_s
+   * - H4
+     - A 10 s sleep at ff_hot ends 13.7 mV off, so the goal holds up to about
+       3 s there. Most of the 7.7 fA of leakage is MRD's LVT drain on VPR.
+     - Outside the goal's sleeps
+     - A thick-oxide MRD cuts that drain, but cannot pass the DAC current in
+       the cold start at ss_cold (design notes), so MRD stays LVT
+     - to be stated in the datasheet with the longest sleep for which the
+       goal holds
+   * - H5
+     - The kit's transistor models set igcmod = igbmod = 0 and the MIM
+       capacitor is ideal, so no simulation shows the gate or capacitor
+       leakage on the held nodes.
+     - The hold's leakage budget (23 fA at ff_hot) is not shown
+     - None in the circuit
+     - listed as review_hold_leakage in signoff/pending
+   * - H6
+     - VCM is not driven in power-down and falls to 0.25 V at tt and
+       0.07 V at ff_hot within 1 s, taking VPR below VSS. Within 1 s the held
+       difference moves by only 0.9 % of VCM's movement.
+     - Against the plan's premise of a well that does not collapse
+     - Not fixed. A keeper of a few nA on VCM in power-down would fit the
+       idd_pd limit
+     - listed as review_vcm_power_down in signoff/pending
+   * - H7
+     - GN is not held: it droops by 82 mV at tt and 353 mV at ff_hot in a
+       1 s hold, and the DAC is back only 3 to 5 ms after release.
+     - None against the goal; the schematic's note was wrong
+     - The note at MGN now gives the droop
+     - ``make settling``, error_4ms against error_1ms
+   * - H8
+     - The DAC switch MC had an enclosed drain island (pd = 0), which
+       cannot be drawn, in its own n-well at RD, whose junction to the
+       substrate the kit does not model.
+     - The gate bias could not be drawn as simulated
+     - MC is two straight LVT fingers with RD between them, in the well at
+       VCM
+     - trim bench at the three corners and ``make settling`` on the
+       present gate bias; the gate bias is not drawn yet
+   * - H9
+     - The extraction couples FSB to VPR by 16.8 fF, so each FS edge steps
+       VCM - VPR by about 7 mV. The two steps cancel only when FS rises and
+       falls within one hold.
+     - The first FS fall after power-up is unpaired
+     - Not fixed. A VSS or VCM line between the FSB and VPR routes in the
+       core would remove the coupling
+     - listed as review_fsb_coupling in signoff/pending
