@@ -115,7 +115,7 @@ The findings are listed in the table below.
      - Cb budgeted at 0.3 fF, C3 units and OUT routes kept away from X plates
      - extraction of the drawn core: C(XP, OUTN) = C(XN, OUTP) = 0.122 fF;
        core_gain 40.98 to 41.06 dB at the three corners (signoff run of
-       signoff/pocna_core.toml, 2026-12-24)
+       signoff/pocna_core.toml in CI, 2026-12-24)
    * - R10
      - A linear model cannot record the 50 mV electrode step, which drives
        5.75 V of differential output.
@@ -163,12 +163,11 @@ The findings are listed in the table below.
      - X was first enclosed by its gate as well. That geometry cannot be
        drawn (L6). X is now the contacted diffusion between the fast-settle
        switch's two LVT fingers, joined in metal to the thick pair's end
-     - wake bench, offset_gain: 0.95 at tt on the extracted core, with
-       wake_baseline_mismatch at most 2.41 mV against 10 mV over six
-       samples (signoff sim of the wake bench at tt, 2026-12-24). At ff_hot
-       the junction on X (201 fS) against the pair's devices (about 276 fS
-       each) gives an estimated offset gain of about 2.6, by hand. Mismatch
-       samples at ff_hot are not run.
+     - wake bench on the extracted core, offset_gain: 0.95 at tt, 0.93 at
+       ss_cold and 3.08 at ff_hot, where the junction on X (201 fS) stands
+       against the pair. wake_baseline_mismatch is at most 2.40 mV against
+       10 mV over six samples at tt (signoff run of signoff/pocna.toml in
+       CI, 2026-12-24). Mismatch samples at ff_hot are not run.
    * - R15
      - With realistic replica currents VPR settles slowly whatever its
        power-down state, and a VPR parked low leaves fHP near 490 Hz in the
@@ -196,7 +195,7 @@ The findings are listed in the table below.
        and mismatch-gain rows, run on the channel with the extracted core
      - signoff/pocna_core.toml: core_gain_mismatch, core_bandwidth and
        core_noise on the channel with the extracted core. The noise misses
-       at ff_hot (9.40 uV against 7) for the cause given under L6
+       at ff_hot (9.37 uV against 7) for the cause given under L6
 
 3 Review of the first build and of the revised plan
 ===================================================
@@ -234,8 +233,9 @@ finding with the fix taken and the run that shows it.
      - The rows noise, noise_typical and core_noise judge
        noise_estimated_uvrms, .noise with both terms added from the
        operating point
-     - trim bench on the extracted core: 6.30 uV at tt and 5.72 uV at
-       ss_cold, 9.37 uV at ff_hot, which misses (L6)
+     - trim bench on the extracted core: 6.30 uV at tt, 5.72 uV at
+       ss_cold and 9.37 uV at ff_hot, which misses (L6) (signoff run of
+       signoff/pocna.toml in CI, 2026-12-24)
    * - L3
      - The DAC sink's drain junction drew 52 fA from VPR at ff_hot, 30 % of
        the DAC current at code 0.
@@ -270,8 +270,9 @@ finding with the fix taken and the run that shows it.
        straight stripe, M unwired between the gates), the replica of the
        same unit, and a two-finger LVT fast-settle switch with X between
        its fingers
-     - core_noise and noise at every corner: 9.40 uV (extracted core,
-       signoff/pocna_core.toml) at ff_hot against 7, from 201 fS on X.
+     - core_noise and noise at every corner: 9.37 uV at ff_hot against 7
+       (extracted core, signoff run of signoff/pocna_core.toml in CI,
+       2026-12-24), from 201 fS on X.
        Three switch variants in doc/runs/noise-attempts.txt (best 7.54 uV
        with a thick switch that cannot settle X).
        ``make noise-temperature``: the limit holds up to about 50 C.

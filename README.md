@@ -17,37 +17,55 @@ Pocna is one channel of a band-pass neural recording amplifier for SKY130, built
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/pocna.toml` (the sign-off of `make test`) on 2026-12-24, on the schematic: the leaf netlists from xschem with kit devices and estimated wire loads, the sequencer acting through ngspice's d_cosim in the wake bench. No layout is drawn, so there is no extracted figure yet, and the Verilog-A model is not built, so there is no model figure. Corners are tt (1.8 V, 27 C), ss_cold and ff_hot; mismatch rows run 10 samples at tt (gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`.
+Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-24. The core pocna_core is its drawn layout, extracted with capacitance only; pocna_bias and pocna_gatebias are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the extracted net capacitances lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`.
 
-| Row | Limit | Worst | At | Range | Status |
-|---|---|---|---|---|---|
-| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.803 dB | ff_hot | 40.803 to 40.906 | met |
-| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.746 dB | ff_hot sample 4 | 40.746 to 40.931 | met |
-| Upper -3 dB corner | at least 6 kHz | 21.84 kHz | ff_hot | 21.84 to 22.62 kHz | met |
-| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.926 Hz | ff_hot | 0.926 to 0.984 | met |
-| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.900 Hz | tt sample 4 | 0.900 to 1.111 | met |
-| fHP at the default code, before trim (stretch) | none | | | 0.843 to 1.178 Hz; mismatch 0.697 to 1.391 | measured |
-| Input noise, 1 Hz to 10 kHz, estimate with junctions and pseudo-resistor channel noise | at most 7 uVrms | 9.21 uVrms | ff_hot | 5.72 to 9.21 | missed at ff_hot, pending |
-| Input noise at typical (stretch) | at most 5 uVrms | 4.21 uVrms | tt | | met |
-| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 40.891 dB | tt | | met |
-| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 40.807 dB | ff_hot | 40.807 to 40.910 | met |
-| Baseline after release | at most 10 mV | 0.013 mV | tt | 0.003 to 0.013 | met |
-| Baseline after release, mismatch | at most 10 mV | 3.61 mV | tt sample 4 | 1.39 to 3.61 | met |
-| Gain after release against AC | at most 0.5 dB | 0.054 dB | ff_hot | 0.002 to 0.054 | met |
-| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 9.95 % | ss_cold | 4.76 to 9.95 | missed |
-| Active supply current | at most 24 uA | 22.93 uA | tt | | met |
-| Power-down supply current | at most 50 nA | 0.27 nA | ff_hot | | met |
-| Differential phase margin | at least 60 deg | 91.5 deg | ss_cold | 91.5 to 92.2 | met |
-| Common-mode phase margin | at least 45 deg | 54.5 deg | ss_cold | 54.5 to 58.0 | met |
-| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.53 mV | ss_cold | 1.56 to 2.53 | met |
-| Model gain against transistors | at most 0.3 dB | | | | pending: no model |
-| Sequencer bench, reset, route, setup, hold | | | | | pending: not built |
+| Row | Limit | Worst | At | Range | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.982 dB | ff_hot | 40.982 to 41.063 | extracted core | met |
+| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.985 dB | ff_hot sample 4 | 40.985 to 41.084 | extracted core | met |
+| Upper -3 dB corner | at least 6 kHz | 19.43 kHz | ff_hot | 19.43 to 20.23 kHz | extracted core | met |
+| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.967 Hz | ss_cold | 0.967 to 1.045 | extracted core | met |
+| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.927 Hz | tt sample 3 | 0.927 to 1.063 | extracted core | met |
+| fHP at the default code, before trim (stretch) | none | | | 0.610 to 0.728 Hz; mismatch 0.534 to 0.940 | extracted core | measured |
+| Input noise, 1 Hz to 10 kHz, .noise with the junction and pseudo-resistor channel noise added | at most 7 uVrms | 9.37 uVrms | ff_hot | 5.72 to 9.37 | extracted core | missed at ff_hot, pending |
+| Input noise at typical (stretch) | at most 5 uVrms | 6.30 uVrms | tt | | extracted core | missed |
+| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 41.065 dB | tt | | extracted core | met |
+| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 41.001 dB | ff_hot | 41.001 to 41.065 | extracted core | met |
+| Baseline after release | at most 10 mV | 0.119 mV | ff_hot | 0.030 to 0.119 | extracted core | met |
+| Baseline after release, mismatch | at most 10 mV | 2.40 mV | tt sample 3 | 0.32 to 2.40 | extracted core | met |
+| Gain after release against AC | at most 0.5 dB | 0.018 dB | ff_hot | 0.004 to 0.018 | extracted core | met |
+| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 6.87 % | ss_cold | 0.59 to 6.87 | extracted core | missed |
+| Active supply current of the channel; the host's 1 uA bias current is not in it | at most 24 uA | 22.91 uA | tt | | extracted core | met |
+| Power-down supply current | at most 50 nA | 0.28 nA | ff_hot | | extracted core | met |
+| Differential phase margin | at least 60 deg | 91.7 deg | ss_cold | 91.7 to 92.6 | schematic | met |
+| Common-mode phase margin | at least 45 deg | 54.6 deg | ss_cold | 54.6 to 58.1 | schematic | met |
+| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.29 mV | ss_cold | 0.87 to 2.29 | extracted core | met |
+| Model gain against transistors | at most 0.3 dB | | | | model | pending: no model |
+| Sequencer bench, reset, route, setup, hold | | | | | | pending: not built |
 
-Three figures stand beside the table. The noise row is met by .noise, but .noise leaves out most of the pseudo-resistors' channel noise (doc/design_notes.rst). The trim bench adds it from the operating point, which gives 6.86 uVrms at ff_hot and 6.36 uVrms at tt (same run, noise_estimated_uvrms). THD is a stretch row and misses for the cause given in the design notes. At 70 C the drain junction of the DAC sink draws 52 fA from VPR, 30 % of its current at code 0 (same run, vpr_junction_share), which is on the pending list. Runs outside sign-off are recorded in doc/runs/: `make wake-release` (baseline 31.2 mV when the sine starts at release, design review R7) and `make replica` (design review R11).
+The noise misses at ff_hot because the fast-settle switch's LVT diffusion on X conducts 201 fS at 70 C, more than the pseudo-resistor pair, and .noise gives junctions no shot noise, so the trim bench adds it (design review L6). Three switch variants are recorded in doc/runs/noise-attempts.txt. `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-24): 6.30, 6.46, 6.84 and 9.20 uVrms at 27, 37, 50 and 70 C, so the limit holds up to about 50 C. THD is a stretch row and misses for the cause given in the design notes. At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
 
 ### Drawn core
 
-The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the run of 2026-12-24, DRC, LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.99 to 41.09 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. The noise estimate misses at ff_hot (9.40 uVrms against 7, extracted), because the LVT fast-settle switch's diffusion on X leaks 0.20 pS at 70 C. Its three recorded attempts are in doc/runs/noise-attempts.txt, and the noise against temperature is in doc/runs/noise-temperature.txt (the limit holds up to about 50 C). The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF. The core is 194.8 by 526.1 um. `make crossings` runs the ac, supply, loop and startup benches with the extracted core (the loop bench builds the loop from the leaf schematics) at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-24 every row was met at every crossing. The least gain was 40.90 dB and the least upper corner 16.5 kHz, both at ff with high res and cap, and the least common-mode phase margin was 53.2 degrees at ss, 1.98 V, 0 C (doc/runs/crossings.txt). signoff/pocna.toml still simulates the core's schematic, and the rows of the table above come from it. The noise row is from the run of 2026-12-24 with the thick-oxide pseudo-resistors; the other figures are from the earlier run on the first pseudo-resistor.
+![The drawn core](doc/layout.png)
+
+The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the CI run of 2026-12-24, DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.99 to 41.08 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. core_noise misses at ff_hot with 9.37 uVrms, for the cause given above. The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF against the 0.3 fF budget. The core is 194.8 by 526.1 um (102,484 um2), which misses the 20,000 um2 stretch row core_area. The picture above is rendered by `make doc/layout.png` from the GDS that `make layout` writes.
+
+### Power-down and wake-up
+
+During power-down and fast-settle the gate bias holds VCM - VPR, the pseudo-resistors' gate drive, on the replica's gates and a 4 pF MIM capacitor, so fHP is at its trimmed value soon after release. `make settling` (doc/runs/settling.txt, 2026-12-24, extracted core) gives the error of VCM - VPR 1 ms after release below.
+
+| Corner | After a 10 ms sleep | After a 1 s sleep | Cold start to within 5 mV |
+|---|---|---|---|
+| tt | -1.54 mV | -2.04 mV | 2.59 s |
+| ss_cold | -1.20 mV | -2.67 mV | 4.41 s |
+| ff_hot | -0.39 mV | -2.12 mV | 1.02 s |
+
+The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4).
+
+### Crossings
+
+`make crossings` runs the ac, supply, loop and startup benches with the extracted core at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-24 every row was met at every crossing. The least gain was 40.90 dB and the least upper corner 16.5 kHz, both at ff with high res and cap, and the least common-mode phase margin was 53.4 degrees at ss, 1.98 V, 0 C (doc/runs/crossings.txt).
 
 ## Use
 
@@ -71,6 +89,9 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 | `make wake-release` | the wake bench at tt with the sine started at release (design review R7), recorded in doc/runs/wake-release.txt |
 | `make replica` | the replica against the pseudo-resistor at tt, ss_cold and ff_hot (design review R11), recorded in doc/runs/replica.txt |
 | `make crossings` | the ac, supply, loop and startup benches at the four crossings of the ranges, recorded in doc/runs/crossings.txt |
+| `make settling` | VCM - VPR after release from 10 ms and 1 s sleeps and from power-up, at the three corners, recorded in doc/runs/settling.txt |
+| `make noise-temperature` | the noise estimate at tt process and 1.8 V for 27, 37, 50 and 70 C, recorded in doc/runs/noise-temperature.txt |
+| `make doc/layout.png` | the picture of the drawn core, rendered with KLayout's Python module |
 | `make blocks` | the block benches in benches/blocks/ at tt, logs in build/blocks/ |
 | `make layout` | the core's layout (build/layout/pocna_core.gds) and its schematic for LVS |
 
@@ -86,5 +107,6 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 | benches/blocks/ | block benches used while designing, run outside CI               |
 | pocna/     | Python measurement package (sine fit, corners, THD, phase margin)     |
 | signoff/   | Sign-off configuration, copies of the locked limits, pending list     |
-| tests/     | pytest tests, with inputs written here in tests/cases/                |
-| doc/       | Design review table, design notes                                     |
+| signoff/crossings/ | Corners at the crossings of the ranges, for `make crossings`   |
+| tests/     | pytest tests, inputs written here in tests/cases/, planted faults in tests/faults/ |
+| doc/       | Design review, design notes, recorded runs in doc/runs/, the layout picture |
