@@ -69,7 +69,7 @@ The goal is 5 mV. The first wake after power-up takes seconds, because the DAC c
 
 ## Use
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog, Python 3 with numpy and scipy, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog, Python 3 with numpy and scipy, Magic for the layout, KLayout's Python module (`$PYTHON_EXE`) for the layout picture, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Set up (the measurement package and its test tools), then netlist, build and run the channel at tt:
 
