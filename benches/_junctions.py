@@ -2,6 +2,8 @@
 # _junctions.py: drain and source junctions on a net of the core
 # ------------------------------------------------------------------------------
 
+import os
+import pathlib
 import re
 import subprocess
 import sys
@@ -38,6 +40,18 @@ def read_subcircuits(path):
         elif current is not None:
             subcircuits[current][1].append(line)
     return subcircuits
+
+
+def simulated_subcircuits(folder):
+    """Subcircuits of the run's deck and of the cells signoff gave it.
+
+    The deck holds the core's schematic; signoff's cells take its place once
+    the core is drawn.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        sys.exit("error: SIGNOFF_NETLIST is not set")
+    return read_subcircuits(folder / "run.sp") | read_subcircuits(pathlib.Path(netlist))
 
 
 def _split_instance(line):

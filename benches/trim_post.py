@@ -4,13 +4,12 @@
 
 import math
 import os
-import pathlib
 import sys
 
 import numpy as np
 
 from _junctions import (CORE, flat_devices, junction_conductance, junctions_on, middle_nets,
-                        read_subcircuits, run_header)
+                        run_header, simulated_subcircuits)
 from _run import log_values, report, run_folder
 from pocna import MeasurementError, edge_frequency, nearest, read_wrdata
 
@@ -158,12 +157,7 @@ channel_power = 2 * input_power(pair_conductance)
 # Junctions on X from the netlist that this run simulated, each device
 # simulated alone at the corner; a middle node M reaches X through one device
 # of its pair, so its junctions count a quarter.
-netlist = os.environ.get("SIGNOFF_NETLIST")
-if not netlist:
-    sys.exit("error: SIGNOFF_NETLIST is not set")
-# The deck itself holds the core's schematic; signoff's cells take its place
-# once the core is drawn.
-subcircuits = read_subcircuits(folder / "run.sp") | read_subcircuits(pathlib.Path(netlist))
+subcircuits = simulated_subcircuits(folder)
 devices = flat_devices(subcircuits)
 ports = set(subcircuits[CORE][0])
 voltage = {key: log_values(folder, f"trim_v_{key}")[None] for key in ("xp", "xn", "vcm")}

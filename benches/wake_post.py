@@ -10,14 +10,13 @@
 # comparing a bias device's threshold shift between the two runs.
 
 import os
-import pathlib
 import re
 import subprocess
 import sys
 
 import numpy as np
 
-from _junctions import flat_devices, read_subcircuits
+from _junctions import flat_devices, simulated_subcircuits
 from _run import log_values, report, run_folder
 from pocna import MeasurementError, fit_tone, gain_db, read_wrdata
 
@@ -58,12 +57,8 @@ INPUT_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
 
 def offset_step(folder):
     """alter lines raising the threshold of the XP side by 1 mV, from the simulated netlist."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not netlist:
-        sys.exit("error: SIGNOFF_NETLIST is not set")
-    subcircuits = read_subcircuits(folder / "run.sp") | read_subcircuits(pathlib.Path(netlist))
     lines = []
-    for name, nodes, model, parameters in flat_devices(subcircuits):
+    for name, nodes, model, parameters in flat_devices(simulated_subcircuits(folder)):
         if model == INPUT_MODEL and len(nodes) == 4 and nodes[1] == INPUT_NET:
             probe = f"@m.xdut.xcore.{name}.m{model}[delvto]"
             index = len(lines) // 2
