@@ -44,20 +44,26 @@ module pocna_wake (
         end
     end
 
+    // With settle = 0 fast-settle opens on the edge that raises en, which
+    // fs_open can only reach one clock later. settle must then be held from
+    // release to ready, so the term is a steady level ORed with a flop.
+    logic hold_done;
+    assign hold_done = fs_open | (run & (settle == 6'd0));
+
     // ready one clock after fast-settle opens
     logic ready_q;
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             ready_q <= 1'b0;
         end else begin
-            ready_q <= fs_open;
+            ready_q <= hold_done;
         end
     end
 
     // Gate the outputs with pd as well, so they are defined while pd is high
     // even before the first clock, whatever state the registers powered up in.
     assign en    = run & ~pd;
-    assign fs    = ~fs_open | pd;
+    assign fs    = ~hold_done | pd;
     assign ready = ready_q & ~pd;
 
 endmodule
