@@ -216,8 +216,12 @@ module pocna_wake_tb;
     // =========================================================================
     initial begin
         $timeformat(-9, 3, " ns", 0);
+
+        // pd high from time zero, registers unknown, no clock yet
+        case_name = "power_up";
+        sample_idle(20_000.0, 500.0);
         clk = 1'b1;
-        #(HALF);
+        end_case;
 
         // release timing
         begin_case("release_between_edges", 8);
