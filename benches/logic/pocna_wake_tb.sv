@@ -135,7 +135,7 @@ module pocna_wake_tb;
     // =========================================================================
     // Stimulus
     // =========================================================================
-    // Every task starts and ends on a rising edge of the clock, with clk high.
+    // The clocking tasks start and end at a rising edge, with clk high.
     task automatic cycles(input int count);
         repeat (count) begin
             #(HALF) clk = 1'b0;
