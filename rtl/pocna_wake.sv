@@ -45,8 +45,9 @@ module pocna_wake (
     end
 
     // With settle = 0 fast-settle opens on the edge that raises en, which
-    // fs_open can only reach one clock later. settle must then be held from
-    // release to ready, so the term is a steady level ORed with a flop.
+    // fs_open can only reach one clock later. This term runs straight from
+    // settle to fs, so settle must be held from release to ready to keep fs
+    // free of glitches.
     logic hold_done;
     assign hold_done = fs_open | (run & (settle == 6'd0));
 
