@@ -50,7 +50,7 @@ $(CORE_SCHEMATIC): spice/pocna_core.spice $(BLOCKS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 
 .PHONY: plots
-plots: doc/layout.png
+plots: doc/layout.png doc/sequencer.png
 
 doc/layout.png: doc/render_layout.py build/layout/pocna_core.gds
 	$(PYTHON_EXE) doc/render_layout.py build/layout/pocna_core.gds $@
@@ -62,6 +62,19 @@ rtl: build/rtl/pocna_wake.vvp
 build/rtl/pocna_wake.vvp: rtl/pocna_wake.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The stock OpenROAD flow on sky130hd, from an empty build/flow each time
+FLOW_GDS := build/flow/results/sky130hd/pocna_wake/base/6_final.gds
+
+.PHONY: flow
+flow:
+	python3 flow/run.py
+
+$(FLOW_GDS): rtl/pocna_wake.sv flow/config.mk flow/constraint.sdc flow/run.py
+	python3 flow/run.py
+
+doc/sequencer.png: doc/render_layout.py $(FLOW_GDS)
+	$(PYTHON_EXE) doc/render_layout.py $(FLOW_GDS) $@ 300
 
 # ---- Channel at tt -----------------------------------------------------------
 .PHONY: build tt
