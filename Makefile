@@ -76,9 +76,19 @@ $(FLOW_GDS): rtl/pocna_wake.sv flow/config.mk flow/constraint.sdc flow/run.py
 doc/sequencer.png: doc/render_layout.py $(FLOW_GDS)
 	$(PYTHON_EXE) doc/render_layout.py $(FLOW_GDS) $@ 300
 
+# ---- Model ---------------------------------------------------------------------
+# The model bench compiles its own copy into each run folder; this one is for
+# decks run by hand.
+.PHONY: model
+model: build/model/pocna_channel.osdi
+
+build/model/pocna_channel.osdi: model/pocna_channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # ---- Channel at tt -----------------------------------------------------------
 .PHONY: build tt
-build: netlist rtl layout
+build: netlist rtl layout model
 
 tt: build
 	signoff sim signoff/pocna.toml wake --corner tt --samples 0
@@ -143,6 +153,20 @@ noise-temperature: build
 	    echo "# $$temp C: exit status $$status"; \
 	  done; } > doc/runs/noise-temperature.txt
 	@cat doc/runs/noise-temperature.txt
+
+# The 10 s neural record through the model with a 50 mV electrode step at 5 s,
+# and the 20 ms after the same step on the model and the transistors (design
+# review R10). No row uses the bench, so signoff run leaves it out.
+.PHONY: record
+record: build
+	@mkdir -p doc/runs
+	{ echo "# make record: benches/record_bench.py through signoff sim at tt"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), model from block runs; transistors with the extracted core and schematic bias blocks"; \
+	  signoff sim signoff/pocna.toml record --corner tt --samples 0 --out build/signoff/record \
+	    > build/signoff/record.log 2>&1; \
+	  status=$$?; grep -E '^[a-z_0-9]+ = ' build/signoff/record/spec/record/tt/command.log; \
+	  echo "# exit status $$status"; } > doc/runs/record.txt
+	@cat doc/runs/record.txt
 
 # The shortest channel benches at the crossings of the specification's ranges,
 # which signoff/crossings/crossings.toml adds as corners. CI runs only

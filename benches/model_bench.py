@@ -65,13 +65,9 @@ def integrated_noise(log: str, key: str) -> float:
     return float(values[0])
 
 
-def main() -> int:
-    corner = Corner.from_environment()
+def model_codes(corner, osdi, parameters):
+    """The model's gain, fLP and fHP at every code, and the code nearest 1 Hz."""
     folder = corner.folder
-    osdi = compile_model(folder)
-    parameters, figures = extract(corner)
-
-    # ---- Model at every code ----
     cards, parts, saves = [], [], []
     for code in CODES:
         cards.append(model_card(f"channel{code}", parameters, trim=code))
@@ -97,6 +93,17 @@ wrdata model_ac.txt {' '.join(f'gain{code}' for code in CODES)}
     data = read_wrdata(folder / "model_ac.txt", vectors=[f"gain{code}" for code in CODES])
     model = {code: corners_of(data.scale, data.vector(f"gain{code}")) for code in CODES}
     code = int(nearest({each: model[each][2] for each in CODES}, 1.0, log=True).key)
+
+    return model, code
+
+
+def main() -> int:
+    corner = Corner.from_environment()
+    folder = corner.folder
+    osdi = compile_model(folder)
+    parameters, figures = extract(corner)
+
+    model, code = model_codes(corner, osdi, parameters)
 
     # ---- Model noise at the chosen code, with and without the pseudo-resistor
     # and junction terms that .noise leaves out of the transistors ----
