@@ -49,8 +49,17 @@ $(CORE_SCHEMATIC): spice/pocna_core.spice $(BLOCKS:%=build/xschem/%.spice)
 # ---- Layout picture ----------------------------------------------------------
 PYTHON_EXE ?= python3
 
-.PHONY: plots
-plots: doc/layout.png doc/sequencer.png
+# The datasheet's curves come from the spec folder of the last signoff run of
+# signoff/pocna.toml and from make record. matplotlib is the package's doc
+# dependency (pip install -e ".[doc]").
+PLOT_RUNS   ?= build/signoff/pocna/spec
+RECORD_RUN  ?= build/signoff/record/spec/record/tt
+
+.PHONY: plots curves
+plots: doc/layout.png doc/sequencer.png curves
+
+curves:
+	python3 doc/plots.py $(PLOT_RUNS) $(RECORD_RUN) doc
 
 doc/layout.png: doc/render_layout.py build/layout/pocna_core.gds
 	$(PYTHON_EXE) doc/render_layout.py build/layout/pocna_core.gds $@

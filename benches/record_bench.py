@@ -22,8 +22,8 @@ SAMPLE_RATE = 20e3
 SEED = 7
 STEP_V = 0.05
 STEP_AT_S = 5.0
-# The output is back when |OUTP - OUTN| stays under 0.1 V, ten times the
-# amplified LFP's peak
+# The output is back when |OUTP - OUTN| stays under 0.1 V, several times the
+# amplified LFP and spikes
 RECOVERED_V = 0.1
 
 
@@ -73,8 +73,9 @@ wrdata record_step.txt transistors model vd
     figures = {"trim_code": code}
     for name in ("transistors", "model"):
         output = step.vector(name)
-        figures[f"{name}_step_peak_v"] = float(np.max(np.abs(output[after])))
-        figures[f"{name}_recovery_ms"] = settling_time(time, output, RECOVERED_V, 0.0, start=1e-3) * 1e3
+        figures[f"{name}_step_peak_v"] = float(np.max(output[after]))
+        figures[f"{name}_step_trough_v"] = float(np.min(output[after]))
+        figures[f"{name}_after_20ms_v"] = float(np.interp(21e-3, time, output))
     grid = np.linspace(1e-3, 21e-3, 20001)
     difference = np.interp(grid, time, step.vector("model")) - np.interp(grid, time, step.vector("transistors"))
     late = grid >= 3e-3
@@ -113,7 +114,8 @@ wrdata record_model.txt output vd
     figures["record_spikes"] = spikes.size
     figures["record_output_rms_mv"] = float(np.sqrt(np.mean(output[quiet] ** 2))) * 1e3
     figures["record_gain_db"] = 20 * math.log10(np.std(output[quiet]) / np.std(record.vector("vd")[quiet]))
-    figures["record_step_peak_v"] = float(np.max(np.abs(output[record.scale >= STEP_AT_S])))
+    figures["record_step_peak_v"] = float(np.max(output[record.scale >= STEP_AT_S]))
+    figures["record_step_trough_v"] = float(np.min(output[record.scale >= STEP_AT_S]))
     figures["record_recovery_ms"] = settling_time(record.scale, output, RECOVERED_V, 0.0,
                                                   start=STEP_AT_S) * 1e3
     for name, value in figures.items():
