@@ -54,12 +54,13 @@ PYTHON_EXE ?= python3
 # dependency (pip install -e ".[doc]").
 PLOT_RUNS   ?= build/signoff/pocna/spec
 RECORD_RUN  ?= build/signoff/record/spec/record/tt
+MODEL_RUN   ?= $(PLOT_RUNS)/model/tt
 
 .PHONY: plots curves
 plots: doc/layout.png doc/sequencer.png curves
 
 curves:
-	python3 doc/plots.py $(PLOT_RUNS) $(RECORD_RUN) doc
+	python3 doc/plots.py $(PLOT_RUNS) $(RECORD_RUN) doc $(MODEL_RUN)
 
 doc/layout.png: doc/render_layout.py build/layout/pocna_core.gds
 	$(PYTHON_EXE) doc/render_layout.py build/layout/pocna_core.gds $@

@@ -119,8 +119,12 @@ nchota  inpb innb outpb outnb en fs vdd 0  channel_ota
 {model_card('channel_ota', parameters, trim=code, pr_noise=0)}
 .control
 pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
 op
 noise v(outpa, outna) vin dec 20 1 10k
+setplot noise1
+wrdata model_noise.txt inoise_spectrum
 setplot noise2
 let total = inoise_total * 1e6
 echo "model_noise_all $&total"
@@ -156,6 +160,8 @@ ac dec 40 0.01 10meg
 let gain = v(outp) - v(outn)
 wrdata channel_ac.txt gain
 noise v(outp, outn) vin dec 20 1 10k
+setplot noise1
+wrdata channel_noise.txt inoise_spectrum
 setplot noise2
 let total = inoise_total * 1e6
 echo "channel_noise $&total"

@@ -2,10 +2,11 @@
 # ------------------------------------------------------------------------------
 # plots.py: datasheet curves from the sign-off and record runs
 # ------------------------------------------------------------------------------
-"""Usage: plots.py SPEC_FOLDER RECORD_FOLDER OUT_FOLDER
+"""Usage: plots.py SPEC_FOLDER RECORD_FOLDER OUT_FOLDER [MODEL_FOLDER]
 
 SPEC_FOLDER is the spec folder of `signoff run signoff/pocna.toml`, holding
 one folder per bench and corner; RECORD_FOLDER the run folder of make record.
+MODEL_FOLDER, the model bench's run at tt, defaults to SPEC_FOLDER/model/tt.
 """
 
 import math
@@ -67,8 +68,7 @@ def response(spec: pathlib.Path, out: pathlib.Path) -> None:
 
 
 # ---- Noise density ----------------------------------------------------------------
-def noise(spec: pathlib.Path, out: pathlib.Path) -> None:
-    folder = spec / "model" / "tt"
+def noise(folder: pathlib.Path, out: pathlib.Path) -> None:
     channel = read_wrdata(folder / "channel_noise.txt", vectors=["inoise_spectrum"])
     model = read_wrdata(folder / "model_noise.txt", vectors=["inoise_spectrum"])
     figure, axes = plt.subplots(figsize=SIZE)
@@ -171,13 +171,14 @@ def record(folder: pathlib.Path, out: pathlib.Path) -> None:
 
 
 def main(argv) -> int:
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__, file=sys.stderr)
         return 2
-    spec, folder, out = (pathlib.Path(argument) for argument in argv[1:])
+    spec, folder, out = (pathlib.Path(argument) for argument in argv[1:4])
+    model = pathlib.Path(argv[4]) if len(argv) == 5 else spec / "model" / "tt"
     try:
         response(spec, out)
-        noise(spec, out)
+        noise(model, out)
         trim(spec, out)
         wake(spec, out)
         record(folder, out)
