@@ -210,3 +210,57 @@ Benches
   straight fingers in the VCM well, because its enclosed drain could not
   be drawn, and that change alone took the error after 25 cycles of 2 ms
   asleep and 2 ms awake at ff_hot from +27.5 mV to -1.5 mV.
+
+Model (pocna_channel.va, model/extract.py)
+------------------------------------------
+
+* **Model noise a thousand times high.** The model bench first printed
+  2.1 mV of input noise at tt. Cause: ngspice's ``inoise_total`` is already
+  an rms voltage, and the bench took its square root. Fix: the figure is
+  ``inoise_total`` itself, and the model then gave 4.34 uV against 4.34 uV
+  for the channel's ``.noise``.
+* **CMFB capacitors counted twice.** The extracted core's MIM devices
+  include the CMFB's 3.6 pF from each output to VCMFB, which the OTA block
+  run already carries in its output capacitance. Fix: a MIM device enters
+  the model's capacitance matrix only between signal nets and VCM.
+* **OTA sweep with free outputs took minutes.** A DC sweep of the open-loop
+  OTA with its outputs free ran dynamic gmin stepping at every one of 601
+  points (3.5 minutes at tt). Fix: gm and the current limit come from a
+  sweep with the outputs held at VCM, and the swing from two overdriven
+  operating points.
+* **Recovery from the electrode step is not 1 ms.** The first record bench
+  measured the time for the output to come within 0.1 V of zero inside the
+  20 ms after the 50 mV step, and failed on the transistors, which end the
+  20 ms at -0.147 V. Cause: the rails are left within 50 us, but a residue of
+  a few hundred mV then decays through the pseudo-resistors' law over tens
+  of ms. Fix: the bench compares the two waveforms over the 20 ms and takes
+  the recovery from the model's 10 s record (60 ms).
+* **Spike trough short of its set peak.** The test signal's spikes reached
+  96 % of the set amplitude, because the positive lobe overlaps the trough.
+  Fix: the shape is scaled by its own trough.
+
+Sequencer (pocna_wake)
+----------------------
+
+* **settle = 0 held fast-settle one clock.** fs_open is a register set on
+  the edge after run rises, so settle = 0 and settle = 1 both opened
+  fast-settle one clock after en (logic bench, 10 failures). Fix: fs and
+  ready's register take ``fs_open | (run & settle == 0)``, so settle = 0
+  opens fast-settle on the edge that raises en. The settle pins must then
+  be held from release until ready.
+* **Reset test sampling race.** The first reset test counted 2 unknown
+  outputs, from periodic samples in the same time step as a pd edge, read
+  before the outputs had updated. Fix: the periodic samples sit 2 ps off the
+  stimulus grid.
+* **No reset edge for pd high from time zero.** In Icarus the registers see
+  no rising edge of pd when it starts high, so a release before the first
+  clock leaves X on the outputs, although silicon's level-sensitive reset
+  has cleared them. The outputs are gated by pd to cover the time before the
+  first clock, and the reset test releases such a unit after a few clocks.
+* **No Liberty at the channel's supply limits.** The kit's sky130_fd_sc_hd
+  has no view at 1.62 V or 1.98 V, so the flow's corners are ss at 100 C and
+  1.60 V and ff at -40 C and 1.95 V, the nearest on either side.
+* **Planted fault no longer applied.** The patch bias_mirror_width did not
+  apply once pocna_bias.sch was redrawn as the source. It was made again on
+  the new file, and the patched netlist is the same as before (XM4 W=4
+  nf=2).

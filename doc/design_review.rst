@@ -122,8 +122,12 @@ The findings are listed in the table below.
      - The 10 s record would be wrong
      - The model clips at the swing limits and its pseudo-resistor follows the
        DC sweep of pocna_pseudores
-     - 20 ms transistor transient of the step against the model (model not
-       built yet)
+     - ``make record`` (doc/runs/record.txt, 2026-12-24, tt): over the 20 ms
+       after the step the model and the transistors peak at +1.22 and +1.20 V
+       and end at -0.164 and -0.147 V, 42 mV rms apart. The output does not
+       return within 1 ms as this finding expects. A residue of a few hundred
+       mV decays through the pseudo-resistors' law and is within 0.1 V after
+       60 ms in the model's 10 s record
    * - R11
      - A wide, short replica does not track the 0.42 um pseudo-resistor devices.
        K ranges from 51 to 217 over the corners.
@@ -257,10 +261,13 @@ finding with the fix taken and the run that shows it.
      - The OTA, CMFB and bias schematics are written by a script
        (xschem/gen_amplifier.py), so they are not where a designer edits.
      - Style
-     - Not fixed yet. The schematics are to become the source with the
-       scripts retired, with the netlists compared before and after
-     - the later schematic rework; listed in signoff/pending as
-       schematics_source
+     - Fixed. The OTA, CMFB, bias and capacitor array schematics are the
+       source, each array of unit capacitors one bus instance (XC1P[23:1]),
+       and both writers are removed
+     - the leaf netlists before and after, compared device by device
+       (model, nets, parameters, port order): all 696 devices match, and only
+       the capacitor units are renamed (XC1P_1 to XC1P[1]); LVS of the drawn
+       core matches
    * - L6
      - Enclosed gates are refused by Magic's full rules (poly.11), so X and
        M keep field edge. With pfet_01v8 on X it conducts 0.91 pS at 70 C
@@ -363,8 +370,7 @@ were not run in the review.
      - The L1 goal does not cover it
      - None in the circuit. A code change settles in the awake loop's time,
        about 0.3 s after the next release
-     - to be stated in the datasheet (listed with datasheet in
-       signoff/pending)
+     - stated in the datasheet, section 5
    * - H3
      - The cold start after power-up takes 2.6 s at tt, 4.4 s at ss_cold
        and 1.0 s at ff_hot to come within 5 mV.
@@ -377,7 +383,7 @@ were not run in the review.
      - Outside the goal's sleeps
      - A thick-oxide MRD cuts that drain, but cannot pass the DAC current in
        the cold start at ss_cold (design notes), so MRD stays LVT
-     - to be stated in the datasheet with the longest sleep for which the
+     - stated in the datasheet, section 5, with the longest sleep for which the
        goal holds
    * - H5
      - The kit's transistor models set igcmod = igbmod = 0 and the MIM

@@ -1,0 +1,449 @@
+=====================================================
+Pocna: neural recording amplifier channel for SKY130
+=====================================================
+
+1 Description
+=============
+
+Pocna is one channel of a band-pass neural recording amplifier, built as a
+hard macro for a wearable multi-channel recording chip in SKY130. The
+electrode signal is AC-coupled through C1 = 2.3 pF into a fully differential
+folded-cascode OTA with a PMOS input pair. T-type capacitive feedback
+(C2 = C3 = 0.2 pF, C4 = 1.6 pF, all cap_mim_m3_1) acts as a 20 fF feedback
+capacitor and sets a mid-band gain of 115 (41.2 dB). A differential-difference
+pair holds the output common mode at VCM.
+
+Back-to-back thick-oxide PMOS pseudo-resistors of about 8 TOhm, one pair
+from each output to its OTA input and one from each T node to VCM, set the
+lower corner fHP near 1 Hz. Their gate bias comes from a 4-bit binary current
+DAC into a replica of the pseudo-resistor device, scaled from the host's bias
+current, with the trim code on pins. A fast-settle switch across every
+pseudo-resistor clears the input's DC offset at wake-up. A power-down pin and
+a synthesised wake-up sequencer let the host duty-cycle many channels.
+
+The block diagram below shows one side of the core and the blocks around it.
+
+::
+
+    electrode model        one side of pocna_core; the other side mirrors it
+    INP - 10 kOhm - 1 nF - C1 -+------------ PR + FS -------------+-- OUTN -- 2 pF -- VSS
+                               |                                  |
+                               +-- C2 -- T -- C3 -----------------+
+                               |         +-- C4 -- VCM            |
+                               |         +-- PR + FS -- VCM       |
+                               +-- OTA input            OTA output+   CMFB holds (OUTP+OUTN)/2 at VCM
+
+    IBIAS -- pocna_bias -- OTA and CMFB bias, VCM        TRIM[3:0] -- pocna_gatebias -- VPR
+    CLK, PD, SETTLE[5:0] -- pocna_wake -- EN, FS, READY
+
+2 Pins
+======
+
+The channel's pins are listed below. Logic levels are CMOS levels of the
+supply that drives them.
+
+=========== ========= ================================================================
+Pin         Direction Description and levels
+=========== ========= ================================================================
+VDD, VSS    supply    1.62 V to 1.98 V analog supply and ground
+INP, INN    input     Electrode inputs, AC-coupled, common mode free
+OUTP, OUTN  output    Differential output, common mode at VCM (0.70 V at tt), each
+                      loaded by up to 2 pF
+IBIAS       input     1 uA sourced by the host into the pin, awake and asleep
+EN          input     Bias enable from the sequencer, high when awake
+FS          input     Fast-settle from the sequencer, high closes the switches
+TRIM[3:0]   input     fHP trim code, static, TRIM3 is the most significant bit
+=========== ========= ================================================================
+
+The sequencer has a supply of its own (VDDD, equal to VDD at every corner)
+and the pins below.
+
+=========== ========= ================================================================
+Pin         Direction Description
+=========== ========= ================================================================
+clk         input     100 kHz from the host
+pd          input     Power-down request, asynchronous, high for power-down
+settle[5:0] input     Fast-settle hold in clocks, held from release until ready
+en, fs      output    To the channel's EN and FS
+ready       output    High once fast-settle has opened
+=========== ========= ================================================================
+
+3 Characteristics
+=================
+
+Every figure in the table below is from the run of ``make test`` in CI on a
+clean clone on 2026-12-24, which ended ``SIGNOFF OPEN`` for both
+configurations. Channel rows simulate the core pocna_core from its drawn
+layout, extracted with capacitance only, and pocna_bias and pocna_gatebias
+from their schematics, since those two blocks are not drawn. The loop rows
+assemble the loop from the core's leaf schematics with the extracted net
+capacitances lumped to ground, because the probe sits inside the core.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and
+ff_hot (ff, 1.98 V, 70 C, low res and cap). Mismatch rows run 10 samples (the
+wake baseline 6) with fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 14 14 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - Mid-band gain at 1 kHz
+     - 40.2 to 42.2 dB
+     - 40.982 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - Mid-band gain, mismatch
+     - 40.2 to 42.2 dB
+     - 40.985 dB
+     - ff_hot sample 4
+     - extracted core
+     - met
+   * - Upper -3 dB corner
+     - at least 6 kHz
+     - 19.43 kHz
+     - ff_hot
+     - extracted core
+     - met
+   * - fHP at the trim code nearest 1 Hz
+     - 0.5 to 2 Hz
+     - 0.967 Hz
+     - ss_cold
+     - extracted core
+     - met
+   * - fHP trimmed, mismatch
+     - 0.5 to 2 Hz
+     - 0.927 Hz
+     - tt sample 3
+     - extracted core
+     - met
+   * - fHP at code 4 before trim (stretch)
+     - none
+     - 0.534 to 0.940 Hz
+     - all runs
+     - extracted core
+     - measured
+   * - Input noise, 1 Hz to 10 kHz, electrode included
+     - at most 7 uVrms
+     - 9.37 uVrms
+     - ff_hot
+     - extracted core, estimate
+     - missed, pending
+   * - Input noise at typical (stretch)
+     - at most 5 uVrms
+     - 6.30 uVrms
+     - tt
+     - extracted core, estimate
+     - missed
+   * - Whole-channel gain after wake-up
+     - 40.2 to 42.2 dB
+     - 41.001 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - Baseline 0.25 to 1.25 ms after release
+     - at most 10 mV
+     - 0.119 mV
+     - ff_hot
+     - extracted core
+     - met
+   * - Baseline after release, mismatch
+     - at most 10 mV
+     - 2.40 mV
+     - tt sample 3
+     - extracted core
+     - met
+   * - Gain after release against AC
+     - at most 0.5 dB
+     - 0.018 dB
+     - ff_hot
+     - extracted core
+     - met
+   * - THD, 8 mVpp at 1 kHz (stretch)
+     - at most 1 %
+     - 6.87 %
+     - ss_cold
+     - extracted core
+     - missed
+   * - Active supply current
+     - at most 24 uA
+     - 22.91 uA
+     - tt
+     - extracted core
+     - met
+   * - Power-down supply current
+     - at most 50 nA
+     - 0.28 nA
+     - ff_hot
+     - extracted core
+     - met
+   * - Differential phase margin
+     - at least 60 deg
+     - 91.7 deg
+     - ss_cold
+     - schematic loop
+     - met
+   * - Common-mode phase margin
+     - at least 45 deg
+     - 54.6 deg
+     - ss_cold
+     - schematic loop
+     - met
+   * - Output common mode 0.5 ms after a supply ramp
+     - at most 20 mV
+     - 2.29 mV
+     - ss_cold
+     - extracted core
+     - met
+   * - Model's 1 kHz gain against the transistors
+     - at most 0.3 dB
+     - 0.067 dB
+     - ff_hot
+     - model
+     - met
+   * - Sequencer testbench failures
+     - 0
+     - 0
+     - Icarus
+     - RTL
+     - met
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - Icarus
+     - RTL
+     - met
+   * - Violations after detailed routing
+     - 0
+     - 0
+     - flow
+     - routed sequencer
+     - met
+   * - Worst setup slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 5998.1 ns
+     - flow
+     - routed sequencer
+     - met
+   * - Worst hold slack, slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.203 ns
+     - flow
+     - routed sequencer
+     - met
+   * - Core area (stretch)
+     - at most 20,000 um2
+     - 102,484 um2
+     - pocna_core
+     - layout
+     - missed
+
+The noise row misses at ff_hot only. The fast-settle switch's LVT diffusion
+on X conducts 0.20 pS at 70 C, more than the 0.13 pS pseudo-resistor pair,
+and its shot noise adds 6.0 uV. Three recorded attempts are kept in
+doc/runs/noise-attempts.txt, and the row stays in signoff/pending.
+
+4 Typical curves
+================
+
+The curves below are drawn by ``make curves`` (doc/plots.py) from the CI run
+of 2026-12-24, except the noise densities, which come from the model bench at
+tt run again with ``signoff sim`` on the same commit (its figures equal the CI
+run's), and the record, which comes from ``make record``.
+
+.. image:: response.png
+
+The differential response at the default code 4 peaks at 41.06 dB (tt) and
+falls to -3 dB at 19.4 to 20.2 kHz.
+
+.. image:: trim.png
+
+fHP rises with the trim code at every corner. The right panel gives fHP at
+code 4 and at the code nearest 1 Hz for the three corners and the ten
+mismatch samples at tt.
+
+.. image:: noise.png
+
+The input-referred density of the transistors is that of ``.noise``, which
+gives the pseudo-resistors a small part of their channel noise and the
+junctions no shot noise. The model's curve adds both, as the trim bench's
+estimate does.
+
+.. image:: wake.png
+
+5 Power-down and wake-up
+========================
+
+While pd is high, en is low, fs is high and ready is low, without a clock.
+The supply current is then 0.28 nA at ff_hot, and the host's bias current is
+steered to VSS. The sequencer's timing against the first rising clock edge
+that finds pd low (E1) is given below; the testbench checks it edge by edge.
+
+====== ========= ====================== ============
+settle en rises  fs falls               ready rises
+====== ========= ====================== ============
+0      E2        E2, together with en   E3
+1      E2        E3                     E4
+N      E2        E(2+N)                 E(3+N)
+====== ========= ====================== ============
+
+At 100 kHz en rises 10 to 20 us after release. A release on a clock edge may
+take that edge or the next. The wake bench uses settle = 8, so the fit window
+of 0.25 to 1.25 ms after release follows the fast-settle edge by 0.15 ms.
+
+During power-down and fast-settle the gate bias holds VCM - VPR on the
+replica's gates and a 4 pF MIM capacitor, so fHP comes back at its trimmed
+value. ``make settling`` (doc/runs/settling.txt, 2026-12-24) gives the error
+of VCM - VPR 1 ms after release in the table below, against a goal of 5 mV.
+
+======= ================== ================= ===========================
+Corner  After 10 ms asleep After 1 s asleep  Cold start to within 5 mV
+======= ================== ================= ===========================
+tt      -1.54 mV           -2.04 mV          2.59 s
+ss_cold -1.20 mV           -2.67 mV          4.41 s
+ff_hot  -0.39 mV           -2.12 mV          1.02 s
+======= ================== ================= ===========================
+
+The following limits of use apply.
+
+* The first wake after power-up takes seconds, because the DAC charges the
+  hold capacitor at its sub-pA current.
+* A trim code changed during power-down keeps the old code's gate drive
+  through the hold. It settles about 0.3 s after the next release.
+* At ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s.
+  A 10 s sleep ends 13.7 mV off, mostly through the drain of the LVT device
+  MRD on VPR.
+* After 25 cycles of 2 ms asleep and 2 ms awake, VCM - VPR is 6.3 mV off at tt
+  and 1.5 mV at ff_hot. A minimum awake time per cycle is not set yet.
+* VCM is not driven in power-down and falls toward VSS within a second.
+
+6 Noise and temperature
+=======================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so every noise figure is an estimate from ``.noise`` at the trim
+code nearest 1 Hz, with two terms added from the same run's operating point:
+the pseudo-resistors' channel noise, 4kT G at the pair's conductance, which
+the kit's model gives only a small part of, and the shot noise of every
+junction on X, which ``.noise`` leaves out. The junction term (trim bench,
+noise_junction_uvrms) is 0.55 uV at tt, 0.09 uV at ss_cold and 6.04 uV at
+ff_hot.
+
+``make noise-temperature`` gives the estimate at tt process and 1.8 V
+(doc/runs/noise-temperature.txt, 2026-12-24) below. The 7 uVrms limit holds up
+to about 50 C at tt process, and at ff process and 1.98 V it misses at 70 C.
+
+=========== ================
+Temperature Input noise
+=========== ================
+27 C        6.30 uVrms
+37 C        6.46 uVrms
+50 C        6.84 uVrms
+70 C        9.20 uVrms
+=========== ================
+
+When fast-settle opens, the charge on X is sampled. Its kT/C on about
+3.2 pF appears at the output as about 8 mV rms differential (70 uV referred to
+the input), a random baseline offset that the noiseless transient cannot
+show. The input present at the fast-settle edge is frozen on C1 as well and
+moves the baseline by 115 times that sample. The wake bench therefore crosses
+zero at the edge. With the sine started at release instead, the baseline
+error is 31.2 mV at tt (``make wake-release``, doc/runs/wake-release.txt).
+
+7 Verilog-A model
+=================
+
+model/pocna_channel.va is a continuous-time model for OpenVAF. It holds the
+capacitor network of the core, a transconductance OTA with output
+resistance, current limit, output capacitance, soft swing limits and a
+common-mode loop, the pseudo-resistor pairs with their large-signal EKV law,
+the junctions on X and T, the fast-settle switches, white and flicker noise,
+and power-down as a smooth state with a time constant. The model bench
+(model/extract.py) takes every parameter at the corner from the block runs
+below. The exceptions are the power-down time constant, the width of the logic
+thresholds and the stiffness of the swing clamp, which are fixed in the model,
+and the common-mode loop's conductance, which is set equal to gm.
+
+============================ ===================================================
+Parameter                    Block run
+============================ ===================================================
+Capacitance matrix           MIM devices and wiring of the extracted core, one
+                             MIM device simulated at the corner
+gm, isat, ro, c_ota_out      pocna_ota with pocna_cmfb and pocna_bias, outputs
+                             held and open-loop with two loads
+sv_white, sv_flicker         ``.noise`` of the same open-loop OTA
+G0 against code              pocna_pseudores at VPR of pocna_gatebias, 16 codes
+v_slope, v_pinch             DC sweep of one pair at the chosen code
+Temperature laws             the same runs 20 C away from the corner
+idd_on, idd_off              bias, gate bias, OTA and CMFB, awake and asleep
+============================ ===================================================
+
+The model bench runs the model and the channel on the same electrodes and
+loads at each corner. Its figures in the CI run of 2026-12-24 are given
+below; the transistors' noise is plain ``.noise``, and so is the model's
+column beside it.
+
+======= =========== =============== =============== ================= ================
+Corner  Gain error  fLP, model /    fHP, model /    Noise, model /    Model noise with
+                    transistors     transistors     transistors       PR and junctions
+======= =========== =============== =============== ================= ================
+tt      0.048 dB    20.15 / 20.23   0.976 / 1.015   4.34 / 4.34 uV    6.14 uV
+                    kHz             Hz (code 6)
+ss_cold 0.038 dB    20.02 / 20.07   0.991 / 1.081   3.85 / 3.86 uV    5.47 uV
+                    kHz             Hz (code 8)
+ff_hot  0.067 dB    19.31 / 19.44   1.039 / 1.044   5.19 / 5.19 uV    9.96 uV
+                    kHz             Hz (code 6)
+======= =========== =============== =============== ================= ================
+
+.. image:: record.png
+
+``make record`` (doc/runs/record.txt, 2026-12-24, tt) records 10 s of a seeded
+neural-like signal through the model: a local field potential of 100 uV peak
+and 141 spikes of 80 uV, with a 50 mV electrode offset step at 5 s. After the
+step the output swings to +1.21 V and -0.71 V within 50 us and is back within
+0.1 V after 60 ms. The same step on the transistors over 20 ms gives +1.20 V
+and -0.88 V and ends at -0.147 V, against -0.164 V for the model, an rms
+difference of 42 mV over the 20 ms.
+
+8 Sequencer
+===========
+
+rtl/pocna_wake.sv is synthesised and routed by the kit's stock OpenROAD flow
+on sky130hd with one script (flow/run.py), at the slow corner (ss, 100 C,
+1.60 V) and the fast corner (ff, -40 C, 1.95 V), the nearest Liberty views
+to the channel's range, with a 5 % derate. It has 56 cells after synthesis on
+a die of 46.25 by 46.25 um. The flow's own router and timer give the figures
+in section 3.
+
+.. image:: sequencer.png
+
+9 Area
+======
+
+The drawn core is 194.8 by 526.1 um (102,484 um2) and the routed sequencer
+46.25 by 46.25 um (2,139 um2). The bias and gate-bias blocks are not drawn,
+so the area of the whole channel is not known; it is at least the sum of the
+two, 104,623 um2.
+
+.. image:: layout.png
+
+10 What was not run
+===================
+
+* The bias and gate-bias blocks are simulated from their schematics only.
+* The sequencer's layout is checked by the flow's own router and timer only.
+  Magic's DRC, signoff's LVS and signoff's timing were not run on it, and the
+  flow's ``make lvs`` fails as installed.
+* No simulation shows gate or MIM leakage on the held nodes, because the
+  kit's models leave both out.
+* kT/C at the fast-settle edge is a hand estimate; no noise transient was run.
+* The model's temperature laws come from two temperatures per corner, and its
+  pseudo-resistor law is fitted at one code. VCM in power-down is not in the
+  model.
+* The model's record was compared with the transistors over the 20 ms after
+  the step at tt only.

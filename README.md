@@ -17,7 +17,7 @@ Pocna is one channel of a band-pass neural recording amplifier for SKY130, built
 
 ## Results
 
-Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-24. The core pocna_core is its drawn layout, extracted with capacitance only; pocna_bias and pocna_gatebias are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the extracted net capacitances lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`.
+Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-24. The core pocna_core is its drawn layout, extracted with capacitance only; pocna_bias and pocna_gatebias are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the extracted net capacitances lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`. The datasheet, doc/datasheet.rst, gives the same figures with the curves, the timing and the limits of use.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -40,8 +40,12 @@ Every figure in the table below is from one run, the `signoff run signoff/pocna.
 | Differential phase margin | at least 60 deg | 91.7 deg | ss_cold | 91.7 to 92.6 | schematic | met |
 | Common-mode phase margin | at least 45 deg | 54.6 deg | ss_cold | 54.6 to 58.1 | schematic | met |
 | Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.29 mV | ss_cold | 0.87 to 2.29 | extracted core | met |
-| Model gain against transistors | at most 0.3 dB | | | | model | pending: no model |
-| Sequencer bench, reset, route, setup, hold | | | | | | pending: not built |
+| Model's 1 kHz gain against transistors | at most 0.3 dB | 0.067 dB | ff_hot | 0.038 to 0.067 | model | met |
+| Sequencer testbench failures | 0 | 0 | Icarus | | RTL | met |
+| Unknown sequencer outputs after reset | 0 | 0 | Icarus | | RTL | met |
+| Sequencer violations after detailed routing | 0 | 0 | flow | | routed sequencer | met |
+| Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 5998.1 ns | flow | | routed sequencer | met |
+| Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.203 ns | flow | | routed sequencer | met |
 
 The noise misses at ff_hot because the fast-settle switch's LVT diffusion on X conducts 201 fS at 70 C, more than the pseudo-resistor pair, and .noise gives junctions no shot noise, so the trim bench adds it (design review L6). Three switch variants are recorded in doc/runs/noise-attempts.txt. `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-24): 6.30, 6.46, 6.84 and 9.20 uVrms at 27, 37, 50 and 70 C, so the limit holds up to about 50 C. THD is a stretch row and misses for the cause given in the design notes. At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
 
@@ -63,13 +67,23 @@ During power-down and fast-settle the gate bias holds VCM - VPR, the pseudo-resi
 
 The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4).
 
+### Model and record
+
+The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the CI run its 1 kHz gain was within 0.038 to 0.067 dB of the transistors, its fLP within 0.7 %, and its plain noise within 0.2 % (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 60 ms after the step, and the model ends the 20 ms at -0.164 V against -0.147 V for the transistors.
+
+![The 10 s record and the step](doc/record.png)
+
+### Sequencer
+
+The self-checking testbench and the reset test of rtl/pocna_wake.sv run in Icarus as the command bench logic (1853 checks, 0 failures; 5031 output samples after reset, none unknown). flow/run.py takes the sequencer through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5 % derate: 56 cells, a die of 46.25 by 46.25 um, no routing violation, a worst setup slack of 5998.1 ns and a worst hold slack of 0.203 ns (CI run of 2026-12-24). The flow's `make lvs` fails as installed and is not run.
+
 ### Crossings
 
 `make crossings` runs the ac, supply, loop and startup benches with the extracted core at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-24 every row was met at every crossing. The least gain was 40.90 dB and the least upper corner 16.5 kHz, both at ff with high res and cap, and the least common-mode phase margin was 53.4 degrees at ss, 1.98 V, 0 C (doc/runs/crossings.txt).
 
 ## Use
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog, Python 3 with numpy and scipy, Magic for the layout, KLayout's Python module (`$PYTHON_EXE`) for the layout picture, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus bridge, xschem, Icarus Verilog, OpenVAF for the model, Python 3 with numpy and scipy, Magic for the layout, KLayout's Python module (`$PYTHON_EXE`) for the layout pictures, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer, matplotlib for the datasheet's curves (`pip install -e ".[doc]"`), and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Set up (the measurement package and its test tools), then netlist, build and run the channel at tt:
 
@@ -80,7 +94,7 @@ The test command, which CI runs, is:
 
     make test
 
-It netlists the leaf schematics, builds the sequencer, runs the unit tests of the measurement package, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
+It netlists the leaf schematics, builds the sequencer, the core's layout and the model, runs the unit tests of the measurement package, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL or ERROR.
 
 Runs outside CI, whose results are kept in doc/runs/ or build/:
 
@@ -92,6 +106,11 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 | `make settling` | VCM - VPR after release from 10 ms and 1 s sleeps and from power-up, at the three corners, recorded in doc/runs/settling.txt |
 | `make noise-temperature` | the noise estimate at tt process and 1.8 V for 27, 37, 50 and 70 C, recorded in doc/runs/noise-temperature.txt |
 | `make doc/layout.png` | the picture of the drawn core, rendered with KLayout's Python module |
+| `make doc/sequencer.png` | the picture of the routed sequencer, rendered from the flow's final GDS |
+| `make record` | the 10 s neural record through the model and the 50 mV electrode step against the transistors at tt (design review R10), recorded in doc/runs/record.txt |
+| `make curves` | the datasheet's curves, from the last `signoff run signoff/pocna.toml` (PLOT_RUNS) and `make record` |
+| `make flow` | the sequencer through the stock OpenROAD flow, printing violations and slack |
+| `make model` | the model compiled by OpenVAF into build/model, for decks run by hand |
 | `make blocks` | the block benches in benches/blocks/ at tt, logs in build/blocks/ |
 | `make layout` | the core's layout (build/layout/pocna_core.gds) and its schematic for LVS |
 
@@ -99,14 +118,16 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 
 | Folder     | Contents                                                              |
 |------------|-----------------------------------------------------------------------|
-| xschem/    | Leaf schematics, and the script that writes the capacitor array       |
+| xschem/    | Leaf schematics, the source of every leaf netlist                     |
 | layout/    | Magic scripts of the drawn core and its blocks                        |
 | spice/     | pocna_core and pocna_channel, the levels above the leaves             |
 | rtl/       | pocna_wake, the wake-up sequencer                                     |
-| benches/   | ngspice decks of the sign-off benches and their Python posts          |
+| flow/      | OpenROAD flow settings, constraints and run script of the sequencer   |
+| model/     | Verilog-A model of the channel and its parameter extraction           |
+| benches/   | ngspice decks of the sign-off benches, their Python posts, the model, record and logic benches, and the sequencer's testbenches in benches/logic/ |
 | benches/blocks/ | block benches used while designing, run outside CI               |
 | pocna/     | Python measurement package (sine fit, corners, THD, phase margin)     |
 | signoff/   | Sign-off configuration, copies of the locked limits, pending list     |
 | signoff/crossings/ | Corners at the crossings of the ranges, for `make crossings`   |
 | tests/     | pytest tests, inputs written here in tests/cases/, planted faults in tests/faults/ |
-| doc/       | Design review, design notes, recorded runs in doc/runs/, the layout picture |
+| doc/       | Datasheet, design review, design notes, recorded runs in doc/runs/, plots and their script |
