@@ -58,6 +58,23 @@ def corners_of(frequency, gain):
     return gain_db, flp, fhp
 
 
+def channel_pins(corner, code: int) -> str:
+    """Supply, host bias and the awake channel's control pins at a trim code."""
+    trims = "\n".join(f"vt{bit}  t{bit}s  0  {corner.vdd * ((code >> bit) & 1):g}\n"
+                      f"rt{bit}  t{bit}s  trim{bit}  10k" for bit in range(4))
+    return f"""
+.include {ROOT / 'spice' / 'pocna_channel.spice'}
+vdd    vdd   0     {{vdd}}
+vhost  host  0     {{vdd}}
+ihost  host  ibias 1u
+ven    ens   0     {{vdd}}
+rens   ens   en    10k
+vfs    fss   0     0
+rfss   fss   fs    10k
+{trims}
+"""
+
+
 def integrated_noise(log: str, key: str) -> float:
     values = [line.split()[1] for line in log.splitlines() if line.startswith(key + " ")]
     if len(values) != 1:
@@ -138,17 +155,7 @@ echo "model_noise_ota $&total"
     noise_ota = integrated_noise(log, "model_noise_ota")
 
     # ---- Transistors at the same code ----
-    levels = [corner.vdd * ((code >> bit) & 1) for bit in range(4)]
-    body = ELECTRODES + f"""
-.include {ROOT / 'spice' / 'pocna_channel.spice'}
-vdd    vdd   0     {{vdd}}
-vhost  host  0     {{vdd}}
-ihost  host  ibias 1u
-ven    ens   0     {{vdd}}
-rens   ens   en    10k
-vfs    fss   0     0
-rfss   fss   fs    10k
-{chr(10).join(f'vt{bit}  t{bit}s  0  {levels[bit]:g}{chr(10)}rt{bit}  t{bit}s  trim{bit}  10k' for bit in range(4))}
+    body = ELECTRODES + channel_pins(corner, code) + f"""
 {electrode('')}
 xdut   vdd 0 inp inn outp outn ibias en fs trim0 trim1 trim2 trim3  pocna_channel
 .nodeset v(xdut.xgate.p)={{vdd - 0.6}}

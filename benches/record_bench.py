@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from extract import Corner, extract, model_card  # noqa: E402
-from model_bench import ELECTRODES, compile_model, electrode, model_codes  # noqa: E402
+from model_bench import channel_pins, compile_model, electrode, model_codes  # noqa: E402
 from pocna import MeasurementError, read_wrdata, settling_time  # noqa: E402
 from pocna.neural import neural_signal  # noqa: E402
 
@@ -36,21 +36,11 @@ def main() -> int:
     card = model_card("channel", parameters, trim=code)
 
     # ---- 20 ms after the step, model and transistors on one source ----
-    levels = [corner.vdd * ((code >> bit) & 1) for bit in range(4)]
     body = f"""
 vin    vd    0     pwl(0 0 1m 0 1.001m {STEP_V:g})
 einp   ep    0     vd 0 0.5
 einn   en_   0     vd 0 -0.5
-.include {ROOT / 'spice' / 'pocna_channel.spice'}
-vdd    vdd   0     {{vdd}}
-vhost  host  0     {{vdd}}
-ihost  host  ibias 1u
-ven    ens   0     {{vdd}}
-rens   ens   en    10k
-vfs    fss   0     0
-rfss   fss   fs    10k
-{chr(10).join(f'vt{bit}  t{bit}s  0  {levels[bit]:g}{chr(10)}rt{bit}  t{bit}s  trim{bit}  10k' for bit in range(4))}
-{electrode('t')}
+""" + channel_pins(corner, code) + f"""{electrode('t')}
 {electrode('m')}
 xdut   vdd 0 inpt innt outpt outnt ibias en fs trim0 trim1 trim2 trim3  pocna_channel
 nch    inpm innm outpm outnm ens fss vdd 0  channel

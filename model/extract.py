@@ -197,17 +197,21 @@ xgate  vdd 0 igb vcm vpr enb fsi trim0 trim1 trim2 trim3  pocna_gatebias
 .nodeset v(xgate.p)={vdd - 0.6}
 """
 
-
-def ota_block(corner: Corner) -> dict:
-    """gm, current limit, swing, gain, output and input capacitance, and noise."""
-    # Outputs held at VCM, then free, against the differential input
-    body = FRONT + f"""
-vd     vd    0     0
+# The OTA and CMFB with the differential input vd about VCM
+DRIVEN = """
 emid   mid   0     vcm 0 1
 epos   xp    mid   vd 0 0.5
 eneg   xn    mid   vd 0 -0.5
 xota   vdd 0 xp xn outp outn vbp vbpc vbnc vcmfb  pocna_ota
 xcmfb  vdd 0 outp outn vcm vbp vcmfb  pocna_cmfb
+"""
+
+
+def ota_block(corner: Corner) -> dict:
+    """gm, current limit, swing, gain, output and input capacitance, and noise."""
+    # Outputs held at VCM, then free, against the differential input
+    body = FRONT + DRIVEN + f"""
+vd     vd    0     0
 eop    outp  0     vcm 0 1
 eon    outn  0     vcm 0 1
 .control
@@ -288,13 +292,8 @@ wrdata ota_noise.txt inoise_spectrum
     fit = fit_noise(noise.scale[band], np.real(noise.vector("inoise_spectrum"))[band])
 
     # Swing: the outputs free, the input overdriven both ways
-    body = FRONT + """
+    body = FRONT + DRIVEN + """
 vd     vd    0     0.15
-emid   mid   0     vcm 0 1
-epos   xp    mid   vd 0 0.5
-eneg   xn    mid   vd 0 -0.5
-xota   vdd 0 xp xn outp outn vbp vbpc vbnc vcmfb  pocna_ota
-xcmfb  vdd 0 outp outn vcm vbp vcmfb  pocna_cmfb
 .control
 op
 let high = v(outp)
