@@ -46,7 +46,8 @@ supply that drives them.
 Pin         Direction Description and levels
 =========== ========= ================================================================
 VDD, VSS    supply    1.62 V to 1.98 V analog supply and ground
-INP, INN    input     Electrode inputs, AC-coupled, common mode free
+INP, INN    input     Electrode inputs, AC-coupled through C1, DC level set outside
+                      the macro (1 TOhm to VSS in every testbench)
 OUTP, OUTN  output    Differential output, common mode at VCM (0.70 V at tt), each
                       loaded by up to 2 pF
 IBIAS       input     1 uA sourced by the host into the pin, awake and asleep
