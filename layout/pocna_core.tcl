@@ -31,6 +31,7 @@ set cap_lid        [expr {$cap_y - $cap_bottom}]
 set x_out          85.0
 set x_vcm          88.0
 set x_vpr          91.0
+set x_shield       92.5
 set x_fsb          94.0
 set x_vbp          97.0
 
@@ -46,6 +47,7 @@ set y_inn          [expr {$cap_y + 13.6}]
 set y_out_top      [expr {$cap_lid + 3.0}]
 set y_vcm_top      [expr {$cap_lid + 6.0}]
 set y_vpr_top      [expr {$cap_lid + 9.0}]
+set y_shield_top   [expr {$cap_lid + 10.5}]
 set y_fsb_top      [expr {$cap_lid + 12.0}]
 set core_top       [expr {$y_fsb_top + 0.4}]
 
@@ -212,6 +214,16 @@ foreach {x y} [list $x_vpr $y_vpr_top $x_fsb $y_fsb_top] {
 hwire metal4 $y_vcm_top [expr {-$x_vcm - 0.4}] [expr {$x_vcm + 0.4}] 0.8
 vwire metal4 0.0 $cap_lid $y_vcm_top 0.8
 
+# A VSS line runs between the VPR and FSB tracks, because each FS edge
+# would otherwise step VPR. It is tied to the VSS channel below the OTA stubs.
+set y_shield_tap [expr {$cmfb_top + 0.6}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_shield}]
+    vwire metal4 $x [expr {$y_shield_tap - 0.25}] [expr {$y_shield_top + 0.4}] 0.8
+    track_tap [expr {$side * 50.0}] $y_shield_tap $x
+}
+hwire metal4 $y_shield_top [expr {-$x_shield - 0.4}] [expr {$x_shield + 0.4}] 0.8
+
 # VPR reaches the top edge under the FSB line
 via3 -5.0 $y_vpr_top
 vwire metal3 -5.0 $y_vpr_top $core_top 0.6
@@ -259,9 +271,10 @@ foreach side {-1 1} y_t [list $y_tp $y_tn] {
 # ==============================================================================
 # A of each cell drops on metal1 to its X or T line. B, VW, VPR and FSB run
 # out on metal2 or metal3 to the side channel, under the metal4 tracks they
-# cross.
+# cross. A VSS line on metal3 separates the VPR and FSB runs, and FSB passes
+# the VPR track on metal2 under a VSS cover.
 proc pseudores_wiring {side y_t} {
-    global x_rf y_rf x_rt y_rt y_x x_out x_vcm x_vpr x_fsb
+    global x_rf y_rf x_rt y_rt y_x x_out x_vcm x_vpr x_fsb x_shield
     foreach {x_centre y_centre y_a x_b_track} [list $x_rf $y_rf $y_x $x_out $x_rt $y_rt $y_t $x_vcm] {
         set x_well   [expr {$side * ($x_centre - 6.375)}]
         set x_gate   [expr {$side * $x_centre}]
@@ -270,6 +283,9 @@ proc pseudores_wiring {side y_t} {
         set y_well   [expr {$y_centre - 0.93}]
         set y_gate   [expr {$y_centre + 0.35}]
         set y_switch [expr {$y_centre + 4.0}]
+        set y_shield [expr {$y_centre + 1.3}]
+        set x_under  [expr {$side * ($x_vpr - 1.5)}]
+        set x_over   [expr {$side * ($x_shield + 0.1)}]
 
         vwire metal1 $x_switch $y_a [expr {$y_centre - 2.0}] 0.23
         via1 $x_switch $y_a
@@ -282,10 +298,18 @@ proc pseudores_wiring {side y_t} {
         track_tap $x_well $y_well [expr {$side * $x_vcm}]
         track_tap $x_gate $y_gate [expr {$side * $x_vpr}]
 
+        hwire metal3 $y_shield [expr {$side * ($x_centre - 2.0)}] [expr {$side * $x_shield}] 0.4
+        via3 [expr {$side * $x_shield}] $y_shield
+        vwire metal3 [expr {$side * $x_vpr}] [expr {$y_shield - 0.2}] [expr {$y_switch + 0.8}] 1.2
+
         via1 $x_switch $y_gate
         via2 $x_switch $y_gate
         vwire metal3 $x_switch $y_gate [expr {$y_switch + 0.2}] 0.4
-        hwire metal3 $y_switch [expr {$x_switch - $side * 0.2}] [expr {$side * $x_fsb}] 0.4
+        hwire metal3 $y_switch [expr {$x_switch - $side * 0.2}] $x_under 0.4
+        via2 $x_under $y_switch
+        hwire metal2 $y_switch $x_under $x_over 0.4
+        via2 $x_over $y_switch
+        hwire metal3 $y_switch $x_over [expr {$side * $x_fsb}] 0.4
         via3 [expr {$side * $x_fsb}] $y_switch
     }
 }
