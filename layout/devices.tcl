@@ -128,9 +128,26 @@ proc ring {kind x1 y1 x2 y2} {
 # drain column drops a via1 onto a met2 line of its net that runs through the
 # row, and the gates are strapped on met1 along the top.
 
+# A dummy unit has its gate and both diffusions strapped on met1 to the tap
+# ring beside it, so it is off and sits on the ring's net.
+proc tie {g ox oy xring} {
+  set cols $::GEO($g,cols)
+  set pcs $::GEO($g,pcs)
+  set cy [expr {$oy + ([lindex $cols 0 1] + [lindex $cols 0 3])/2.0}]
+  set xa [expr {$ox + [lindex $cols 0 0] - 0.03}]
+  set xb [expr {$ox + [lindex $cols end 2] + 0.03}]
+  pt m1 [expr {min($xa,$xring)}] [expr {$cy-0.2}] [expr {max($xb,$xring)}] [expr {$cy+0.2}]
+  set sx1 [expr {$ox + [lindex $pcs 0 0] - 0.06}]
+  set sx2 [expr {$ox + [lindex $pcs end 2] + 0.06}]
+  set sy1 [expr {$oy + [lindex $pcs 0 1] - 0.03}]
+  set sy2 [expr {$oy + [lindex $pcs 0 3] + 0.03}]
+  pt m1 [expr {min($sx1,$xring)}] $sy1 [expr {max($sx2,$xring)}] $sy2
+}
+
 # One row of units.  Diffusion contacts start at y0; row centred on x = 0.
 # lines: net -> y offset of its met2 line from y0.  glines: gate net -> offset
-# above the gate strip (only for rows with several gate nets).
+# above the gate strip (only for rows with several gate nets). A unit given
+# as its device alone is a dummy at a row end, tied to the ring.
 # Returns the row top.
 proc row {units y0 lines glines} {
   set gap 0.5
@@ -145,6 +162,11 @@ proc row {units y0 lines glines} {
     set ox [expr {$x - [lindex $cols 0 0] + 0.06}]
     set oy [expr {$y0 - [lindex $cols 0 1]}]
     place $g $ox $oy
+    if {[llength $un] == 1} {
+      tie $g $ox $oy [expr {$x < 0 ? -$::XRING : $::XRING}]
+      set x [expr {$x + [dwidth $g] + $gap}]
+      continue
+    }
     set k 0
     foreach c $cols {
       set cx [expr {$ox + ([lindex $c 0] + [lindex $c 2])/2.0}]
@@ -229,6 +251,7 @@ proc build_groups {rowspecs groups {ystart 2.5} {minhw 0} {rgap 1.2}} {
     foreach rs $rowspecs {
       if {[lindex $rs 1] eq $gname} {set xr [expr {max($xr, [rowwidth [lindex $rs 2]]/2.0 + 1.2)}]}
     }
+    set ::XRING $xr
     set ry1 $y
     set y [expr {$y + $rgap + 0.3}]
     set nrow 0

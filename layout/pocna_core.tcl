@@ -15,7 +15,7 @@ set cmfb_y         6.0
 set cmfb_height    171.9
 set channel        12.0
 set ota_height     199.62
-set ota_width      65.43
+set ota_width      72.73
 set gap            16.48
 set cap_top        17.4
 set cap_bottom     -90.3
@@ -26,6 +26,20 @@ set ota_y          [expr {$cmfb_top + $channel}]
 set ota_top        [expr {$ota_y + $ota_height}]
 set cap_y          [expr {$ota_top + $gap + $cap_top}]
 set cap_lid        [expr {$cap_y - $cap_bottom}]
+
+# OTA trunks at its edges (first trunk, pitch)
+set ota_trunk      55.73
+set ota_pitch      1.2
+set x_vbpc         $ota_trunk
+set x_vbnc         [expr {$ota_trunk + 1 * $ota_pitch}]
+set x_ota_out      [expr {$ota_trunk + 6 * $ota_pitch}]
+set x_ota_in       [expr {$ota_trunk + 7 * $ota_pitch}]
+set x_vcmfb        [expr {$ota_trunk + 8 * $ota_pitch}]
+set x_ota_vbp      [expr {$ota_trunk + 9 * $ota_pitch}]
+
+# VDD side rails, outside the OTA
+set x_rail_inner   73.5
+set x_rail_outer   77.0
 
 # side channel tracks, inside out
 set x_out          85.0
@@ -151,8 +165,8 @@ foreach side {-1 1} {
 rect metal1 -53.0 [expr {$cmfb_top - 2.0}] 53.0 [expr {$ota_y + 2.0}]
 
 foreach side {-1 1} {
-    set inner [expr {$side * 66.5}]
-    set outer [expr {$side * 70.0}]
+    set inner [expr {$side * $x_rail_inner}]
+    set outer [expr {$side * $x_rail_outer}]
     rect metal1 $inner $cmfb_y $outer $ota_top
     rect metal1 [expr {$side * 53.0}] $cmfb_y $outer [expr {$cmfb_y + 2.0}]
     rect metal1 [expr {$side * $ota_width}] [expr {$ota_top - 2.0}] $outer $ota_top
@@ -167,7 +181,7 @@ set t_cmfb [expr {$ota_y - 9.0}]
 set t_vbnc [expr {$ota_y - 1.5}]
 
 # OTA stubs down, CMFB stubs up, on metal3
-foreach {x y} [list -55.63 $t_outp 55.63 $t_outn 58.03 $t_cmfb] {
+foreach {x y} [list [expr {-$x_ota_out}] $t_outp $x_ota_out $t_outn $x_vcmfb $t_cmfb] {
     vwire metal3 $x [expr {$y - 0.25}] $ota_y 0.6
     via3 $x $y
 }
@@ -176,14 +190,14 @@ foreach {x y} [list -43.0 $t_outp 43.0 $t_outn -46.6 $t_cmfb] {
     via3 $x $y
 }
 
-hwire metal4 $t_outn [expr {-$x_out - 0.4}] 55.63 0.8
-hwire metal4 $t_outp -55.63 [expr {$x_out + 0.4}] 0.8
-hwire metal4 $t_cmfb -46.6 58.03 0.8
+hwire metal4 $t_outn [expr {-$x_out - 0.4}] $x_ota_out 0.8
+hwire metal4 $t_outp [expr {-$x_ota_out}] [expr {$x_out + 0.4}] 0.8
+hwire metal4 $t_cmfb -46.6 $x_vcmfb 0.8
 
 # VBNC leaves on metal2 under the OTA stubs
-vwire metal3 49.63 [expr {$t_vbnc - 0.2}] $ota_y 0.6
-via2 49.63 $t_vbnc
-hwire metal2 $t_vbnc 49.63 $edge 0.4
+vwire metal3 $x_vbnc [expr {$t_vbnc - 0.2}] $ota_y 0.6
+via2 $x_vbnc $t_vbnc
+hwire metal2 $t_vbnc $x_vbnc $edge 0.4
 
 # ==============================================================================
 # Outputs, side channels and top
@@ -230,16 +244,17 @@ vwire metal3 -5.0 $y_vpr_top $core_top 0.6
 
 # VBP from the OTA to the bottom, outside every other track
 vwire metal4 [expr {-$x_vbp}] 2.6 [expr {$y_escape + 0.4}] 0.8
-vwire metal3 -59.23 $ota_top [expr {$y_escape + 0.2}] 0.6
-hwire metal3 $y_escape -59.53 [expr {-$x_vbp}] 0.4
+vwire metal3 [expr {-$x_ota_vbp}] $ota_top [expr {$y_escape + 0.2}] 0.6
+hwire metal3 $y_escape [expr {-$x_ota_vbp - 0.3}] [expr {-$x_vbp}] 0.4
 via3 [expr {-$x_vbp}] $y_escape
 
 # VBPC dips to metal2 under the XN stub on its way out
-vwire metal3 48.43 $ota_top [expr {$y_escape + 0.2}] 0.6
-via2 48.43 $y_escape
-hwire metal2 $y_escape 48.43 58.7 0.4
-via2 58.7 $y_escape
-hwire metal3 $y_escape 58.7 $edge 0.4
+set x_vbpc_up [expr {$x_ota_in + 1.87}]
+vwire metal3 $x_vbpc $ota_top [expr {$y_escape + 0.2}] 0.6
+via2 $x_vbpc $y_escape
+hwire metal2 $y_escape $x_vbpc $x_vbpc_up 0.4
+via2 $x_vbpc_up $y_escape
+hwire metal3 $y_escape $x_vbpc_up $edge 0.4
 
 # ==============================================================================
 # Array inputs
@@ -253,11 +268,11 @@ hwire metal3 $y_inn 63.9 $edge 1.0
 # The X nodes jog on metal3 just above the OTA and meet the array on metal4.
 foreach side {-1 1} {
     set x_cap [expr {$side * 51.88}]
-    set x_ota [expr {$side * 56.83}]
-    set x_a   [expr {$side * ($x_rf - 9.0)}]
+    set x_ota [expr {$side * $x_ota_in}]
+    set x_end [expr {$side * max($x_rf - 9.0, $x_ota_in + 0.3)}]
     vwire metal4 $x_cap [expr {$y_x - 0.3}] [expr {$ota_top + $gap}] 1.2
     via3 $x_cap $y_x
-    hwire metal3 $y_x $x_a $x_cap 0.4
+    hwire metal3 $y_x $x_end $x_cap 0.4
     vwire metal3 $x_ota $ota_top [expr {$y_x + 0.2}] 0.6
 }
 
@@ -320,7 +335,7 @@ pseudores_wiring  1 $y_tn
 # ==============================================================================
 # Labels
 # ==============================================================================
-pin VDD  metal1 -70.0 [expr {$cmfb_y + 10.0}] -66.5 [expr {$cmfb_y + 12.0}] 1
+pin VDD  metal1 [expr {-$x_rail_outer}] [expr {$cmfb_y + 10.0}] [expr {-$x_rail_inner}] [expr {$cmfb_y + 12.0}] 1
 pin VSS  metal1 -52.0 [expr {$cmfb_top + 1.0}] 52.0 [expr {$ota_y - 1.0}] 2
 pin INP  metal3 [expr {-$edge}] [expr {$y_inp - 0.5}] [expr {-$edge + 0.5}] [expr {$y_inp + 0.5}] 3
 pin INN  metal3 [expr {$edge - 0.5}] [expr {$y_inn - 0.5}] $edge [expr {$y_inn + 0.5}] 4

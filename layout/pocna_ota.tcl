@@ -20,7 +20,8 @@ set dPC [mkdev sky130_fd_pr__pfet_01v8     {w 10 l 1 nf 2}]    ;# XM6/7 units
 set dIN [mkdev sky130_fd_pr__pfet_01v8_lvt {w 10 l 0.45 nf 4}] ;# XM2/3 units
 set dID [mkdev sky130_fd_pr__pfet_01v8_lvt {w 10 l 0.45 nf 1}] ;# pair dummy
 set dNC [mkdev sky130_fd_pr__nfet_01v8     {w 5 l 5 nf 2}]     ;# XM8/9 units
-set dS  [mkdev sky130_fd_pr__nfet_01v8     {w 7 l 14 nf 1}]    ;# XM10/11 units
+set dS  [mkdev sky130_fd_pr__nfet_01v8     {w 7 l 14 nf 1}]    ;# XM10/11 units and dummies
+set dTD [mkdev sky130_fd_pr__pfet_01v8     {w 5 l 8 nf 1}]     ;# source dummy
 
 # trunk channel of each routed net (L: P side, R: N side), inside out;
 # the P and N nets sit at mirrored places
@@ -36,11 +37,12 @@ set BOTPORTS {OUTP OUTN VBNC VCMFB}
 # ==============================================================================
 # unit = {def gatenet evencolumnnet oddcolumnnet}
 set rowspecs {}
-# NMOS sinks: 8 rows x 5 units, checkerboard of XM10 (A) and XM11 (B)
+# NMOS sinks: 8 rows x 5 units, checkerboard of XM10 (A) and XM11 (B), dummies at the ends
 set A [list $dS VCMFB sinkp foldp]
 set B [list $dS VCMFB sinkn foldn]
+set D [list $dS]
 for {set r 0} {$r < 8} {incr r} {
-  if {$r % 2 == 0} {set un [list $A $B $A $B $A]} else {set un [list $B $A $B $A $B]}
+  if {$r % 2 == 0} {set un [list $D $A $B $A $B $A $D]} else {set un [list $D $B $A $B $A $B $D]}
   lappend rowspecs [list nsink$r nmos $un {sinkp 0.8 sinkn 2.4 foldp 4.0 foldn 5.6} {}]
 }
 # NMOS cascodes XM8 (A) XM9 (B): ABBAABBA
@@ -63,12 +65,14 @@ for {set r 0} {$r < 2} {incr r} {
   lappend un $D
   lappend rowspecs [list pair$r pair $un {tail 1.5 foldn 4.5 foldp 7.5} {INP 0.8 INN 1.6 tail 2.4}]
 }
-# PMOS current sources XM1 (T) XM4 (P) XM5 (N): 8 rows, P T T T N / N T T T P
+# PMOS current sources XM1 (T) XM4 (P) XM5 (N): 8 rows, P T T T N / N T T T P,
+# one-finger dummies at the ends
 set T [list $dT VBP tailsrc tail]
 set P [list $dT VBP topsrcp topp]
 set N [list $dT VBP topsrcn topn]
+set D [list $dTD]
 for {set r 0} {$r < 8} {incr r} {
-  if {$r % 2 == 0} {set un [list $P $T $T $T $N]} else {set un [list $N $T $T $T $P]}
+  if {$r % 2 == 0} {set un [list $D $P $T $T $T $N $D]} else {set un [list $D $N $T $T $T $P $D]}
   lappend rowspecs [list psrc$r psrc $un {tailsrc 0.4 topsrcp 1.2 topsrcn 2.0 tail 2.8 topp 3.6 topn 4.4} {}]
 }
 
