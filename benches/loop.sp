@@ -43,12 +43,12 @@ xrtn   tn vcm vpr fsb vcm                                          pocna_pseudor
 *---- Wire loads of the drawn core ---------------------------------------------
 * Each net's total extracted capacitance (signoff's extraction of pocna_core),
 * lumped to ground; only the X-to-output couplings are kept as couplings.
-cwxp   xp    0     278f
-cwxn   xn    0     283f
+cwxp   xp    0     279f
+cwxn   xn    0     284f
 cwtp   tp    0     145f
 cwtn   tn    0     141f
-cwop   bp    0     326f
-cwon   bn    0     319f
+cwop   bp    0     329f
+cwon   bn    0     321f
 cbxp   xp    bn    0.12f
 cbxn   xn    bp    0.12f
 
