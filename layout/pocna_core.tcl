@@ -15,7 +15,7 @@ set cmfb_y         6.0
 set cmfb_height    171.9
 set channel        12.0
 set ota_height     199.62
-set ota_width      65.43
+set ota_width      72.73
 set gap            16.48
 set cap_top        17.4
 set cap_bottom     -90.3
@@ -27,10 +27,25 @@ set ota_top        [expr {$ota_y + $ota_height}]
 set cap_y          [expr {$ota_top + $gap + $cap_top}]
 set cap_lid        [expr {$cap_y - $cap_bottom}]
 
+# OTA trunks at its edges (first trunk, pitch)
+set ota_trunk      55.73
+set ota_pitch      1.2
+set x_vbpc         $ota_trunk
+set x_vbnc         [expr {$ota_trunk + 1 * $ota_pitch}]
+set x_ota_out      [expr {$ota_trunk + 6 * $ota_pitch}]
+set x_ota_in       [expr {$ota_trunk + 7 * $ota_pitch}]
+set x_vcmfb        [expr {$ota_trunk + 8 * $ota_pitch}]
+set x_ota_vbp      [expr {$ota_trunk + 9 * $ota_pitch}]
+
+# VDD side rails, outside the OTA
+set x_rail_inner   73.5
+set x_rail_outer   77.0
+
 # side channel tracks, inside out
 set x_out          85.0
 set x_vcm          88.0
 set x_vpr          91.0
+set x_shield       92.5
 set x_fsb          94.0
 set x_vbp          97.0
 
@@ -46,6 +61,7 @@ set y_inn          [expr {$cap_y + 13.6}]
 set y_out_top      [expr {$cap_lid + 3.0}]
 set y_vcm_top      [expr {$cap_lid + 6.0}]
 set y_vpr_top      [expr {$cap_lid + 9.0}]
+set y_shield_top   [expr {$cap_lid + 10.5}]
 set y_fsb_top      [expr {$cap_lid + 12.0}]
 set core_top       [expr {$y_fsb_top + 0.4}]
 
@@ -149,8 +165,8 @@ foreach side {-1 1} {
 rect metal1 -53.0 [expr {$cmfb_top - 2.0}] 53.0 [expr {$ota_y + 2.0}]
 
 foreach side {-1 1} {
-    set inner [expr {$side * 66.5}]
-    set outer [expr {$side * 70.0}]
+    set inner [expr {$side * $x_rail_inner}]
+    set outer [expr {$side * $x_rail_outer}]
     rect metal1 $inner $cmfb_y $outer $ota_top
     rect metal1 [expr {$side * 53.0}] $cmfb_y $outer [expr {$cmfb_y + 2.0}]
     rect metal1 [expr {$side * $ota_width}] [expr {$ota_top - 2.0}] $outer $ota_top
@@ -165,7 +181,7 @@ set t_cmfb [expr {$ota_y - 9.0}]
 set t_vbnc [expr {$ota_y - 1.5}]
 
 # OTA stubs down, CMFB stubs up, on metal3
-foreach {x y} [list -55.63 $t_outp 55.63 $t_outn 58.03 $t_cmfb] {
+foreach {x y} [list [expr {-$x_ota_out}] $t_outp $x_ota_out $t_outn $x_vcmfb $t_cmfb] {
     vwire metal3 $x [expr {$y - 0.25}] $ota_y 0.6
     via3 $x $y
 }
@@ -174,14 +190,14 @@ foreach {x y} [list -43.0 $t_outp 43.0 $t_outn -46.6 $t_cmfb] {
     via3 $x $y
 }
 
-hwire metal4 $t_outn [expr {-$x_out - 0.4}] 55.63 0.8
-hwire metal4 $t_outp -55.63 [expr {$x_out + 0.4}] 0.8
-hwire metal4 $t_cmfb -46.6 58.03 0.8
+hwire metal4 $t_outn [expr {-$x_out - 0.4}] $x_ota_out 0.8
+hwire metal4 $t_outp [expr {-$x_ota_out}] [expr {$x_out + 0.4}] 0.8
+hwire metal4 $t_cmfb -46.6 $x_vcmfb 0.8
 
 # VBNC leaves on metal2 under the OTA stubs
-vwire metal3 49.63 [expr {$t_vbnc - 0.2}] $ota_y 0.6
-via2 49.63 $t_vbnc
-hwire metal2 $t_vbnc 49.63 $edge 0.4
+vwire metal3 $x_vbnc [expr {$t_vbnc - 0.2}] $ota_y 0.6
+via2 $x_vbnc $t_vbnc
+hwire metal2 $t_vbnc $x_vbnc $edge 0.4
 
 # ==============================================================================
 # Outputs, side channels and top
@@ -212,22 +228,33 @@ foreach {x y} [list $x_vpr $y_vpr_top $x_fsb $y_fsb_top] {
 hwire metal4 $y_vcm_top [expr {-$x_vcm - 0.4}] [expr {$x_vcm + 0.4}] 0.8
 vwire metal4 0.0 $cap_lid $y_vcm_top 0.8
 
+# A VSS line runs between the VPR and FSB tracks, because each FS edge
+# would otherwise step VPR. It is tied to the VSS channel below the OTA stubs.
+set y_shield_tap [expr {$cmfb_top + 0.6}]
+foreach side {-1 1} {
+    set x [expr {$side * $x_shield}]
+    vwire metal4 $x [expr {$y_shield_tap - 0.25}] [expr {$y_shield_top + 0.4}] 0.8
+    track_tap [expr {$side * 50.0}] $y_shield_tap $x
+}
+hwire metal4 $y_shield_top [expr {-$x_shield - 0.4}] [expr {$x_shield + 0.4}] 0.8
+
 # VPR reaches the top edge under the FSB line
 via3 -5.0 $y_vpr_top
 vwire metal3 -5.0 $y_vpr_top $core_top 0.6
 
 # VBP from the OTA to the bottom, outside every other track
 vwire metal4 [expr {-$x_vbp}] 2.6 [expr {$y_escape + 0.4}] 0.8
-vwire metal3 -59.23 $ota_top [expr {$y_escape + 0.2}] 0.6
-hwire metal3 $y_escape -59.53 [expr {-$x_vbp}] 0.4
+vwire metal3 [expr {-$x_ota_vbp}] $ota_top [expr {$y_escape + 0.2}] 0.6
+hwire metal3 $y_escape [expr {-$x_ota_vbp - 0.3}] [expr {-$x_vbp}] 0.4
 via3 [expr {-$x_vbp}] $y_escape
 
 # VBPC dips to metal2 under the XN stub on its way out
-vwire metal3 48.43 $ota_top [expr {$y_escape + 0.2}] 0.6
-via2 48.43 $y_escape
-hwire metal2 $y_escape 48.43 58.7 0.4
-via2 58.7 $y_escape
-hwire metal3 $y_escape 58.7 $edge 0.4
+set x_vbpc_up [expr {$x_ota_in + 1.87}]
+vwire metal3 $x_vbpc $ota_top [expr {$y_escape + 0.2}] 0.6
+via2 $x_vbpc $y_escape
+hwire metal2 $y_escape $x_vbpc $x_vbpc_up 0.4
+via2 $x_vbpc_up $y_escape
+hwire metal3 $y_escape $x_vbpc_up $edge 0.4
 
 # ==============================================================================
 # Array inputs
@@ -241,11 +268,11 @@ hwire metal3 $y_inn 63.9 $edge 1.0
 # The X nodes jog on metal3 just above the OTA and meet the array on metal4.
 foreach side {-1 1} {
     set x_cap [expr {$side * 51.88}]
-    set x_ota [expr {$side * 56.83}]
-    set x_a   [expr {$side * ($x_rf - 9.0)}]
+    set x_ota [expr {$side * $x_ota_in}]
+    set x_end [expr {$side * max($x_rf - 9.0, $x_ota_in + 0.3)}]
     vwire metal4 $x_cap [expr {$y_x - 0.3}] [expr {$ota_top + $gap}] 1.2
     via3 $x_cap $y_x
-    hwire metal3 $y_x $x_a $x_cap 0.4
+    hwire metal3 $y_x $x_end $x_cap 0.4
     vwire metal3 $x_ota $ota_top [expr {$y_x + 0.2}] 0.6
 }
 
@@ -259,9 +286,10 @@ foreach side {-1 1} y_t [list $y_tp $y_tn] {
 # ==============================================================================
 # A of each cell drops on metal1 to its X or T line. B, VW, VPR and FSB run
 # out on metal2 or metal3 to the side channel, under the metal4 tracks they
-# cross.
+# cross. A VSS line on metal3 separates the VPR and FSB runs, and FSB passes
+# the VPR track on metal2 under a VSS cover.
 proc pseudores_wiring {side y_t} {
-    global x_rf y_rf x_rt y_rt y_x x_out x_vcm x_vpr x_fsb
+    global x_rf y_rf x_rt y_rt y_x x_out x_vcm x_vpr x_fsb x_shield
     foreach {x_centre y_centre y_a x_b_track} [list $x_rf $y_rf $y_x $x_out $x_rt $y_rt $y_t $x_vcm] {
         set x_well   [expr {$side * ($x_centre - 6.375)}]
         set x_gate   [expr {$side * $x_centre}]
@@ -270,6 +298,9 @@ proc pseudores_wiring {side y_t} {
         set y_well   [expr {$y_centre - 0.93}]
         set y_gate   [expr {$y_centre + 0.35}]
         set y_switch [expr {$y_centre + 4.0}]
+        set y_shield [expr {$y_centre + 1.3}]
+        set x_under  [expr {$side * ($x_vpr - 1.5)}]
+        set x_over   [expr {$side * ($x_shield + 0.1)}]
 
         vwire metal1 $x_switch $y_a [expr {$y_centre - 2.0}] 0.23
         via1 $x_switch $y_a
@@ -282,10 +313,18 @@ proc pseudores_wiring {side y_t} {
         track_tap $x_well $y_well [expr {$side * $x_vcm}]
         track_tap $x_gate $y_gate [expr {$side * $x_vpr}]
 
+        hwire metal3 $y_shield [expr {$side * ($x_centre - 2.0)}] [expr {$side * $x_shield}] 0.4
+        via3 [expr {$side * $x_shield}] $y_shield
+        vwire metal3 [expr {$side * $x_vpr}] [expr {$y_shield - 0.2}] [expr {$y_switch + 0.8}] 1.2
+
         via1 $x_switch $y_gate
         via2 $x_switch $y_gate
         vwire metal3 $x_switch $y_gate [expr {$y_switch + 0.2}] 0.4
-        hwire metal3 $y_switch [expr {$x_switch - $side * 0.2}] [expr {$side * $x_fsb}] 0.4
+        hwire metal3 $y_switch [expr {$x_switch - $side * 0.2}] $x_under 0.4
+        via2 $x_under $y_switch
+        hwire metal2 $y_switch $x_under $x_over 0.4
+        via2 $x_over $y_switch
+        hwire metal3 $y_switch $x_over [expr {$side * $x_fsb}] 0.4
         via3 [expr {$side * $x_fsb}] $y_switch
     }
 }
@@ -296,7 +335,7 @@ pseudores_wiring  1 $y_tn
 # ==============================================================================
 # Labels
 # ==============================================================================
-pin VDD  metal1 -70.0 [expr {$cmfb_y + 10.0}] -66.5 [expr {$cmfb_y + 12.0}] 1
+pin VDD  metal1 [expr {-$x_rail_outer}] [expr {$cmfb_y + 10.0}] [expr {-$x_rail_inner}] [expr {$cmfb_y + 12.0}] 1
 pin VSS  metal1 -52.0 [expr {$cmfb_top + 1.0}] 52.0 [expr {$ota_y - 1.0}] 2
 pin INP  metal3 [expr {-$edge}] [expr {$y_inp - 0.5}] [expr {-$edge + 0.5}] [expr {$y_inp + 0.5}] 3
 pin INN  metal3 [expr {$edge - 0.5}] [expr {$y_inn - 0.5}] $edge [expr {$y_inn + 0.5}] 4
