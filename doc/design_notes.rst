@@ -211,6 +211,20 @@ Benches
   be drawn, and that change alone took the error after 25 cycles of 2 ms
   asleep and 2 ms awake at ff_hot from +27.5 mV to -1.5 mV.
 
+Drawn core (layout/)
+--------------------
+
+* **Shield on the tracks alone.** A VSS line between the VPR and FSB tracks
+  left C(FSB, VPR) at 2.16 fF, because FSB's metal3 run from each
+  pseudo-resistor lay beside VPR's and crossed under the VPR track four
+  times. Fix: a VSS metal3 line between the runs, and FSB crosses the VPR
+  track on metal2 under a VSS cover, which gives 0.33 fF.
+* **OTA end dummies widen the OTA.** The source and sink rows now end in
+  dummy units tied to their tap rings, which widens the OTA from 130.9 to
+  145.5 um within the same core outline. Netgen drops the dummies because
+  all their terminals are on one net, as it does the pair's and the CMFB's,
+  so the schematics carry none.
+
 Model (pocna_channel.va, model/extract.py)
 ------------------------------------------
 

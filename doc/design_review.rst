@@ -420,6 +420,9 @@ were not run in the review.
        VCM - VPR by about 7 mV. The two steps cancel only when FS rises and
        falls within one hold.
      - The first FS fall after power-up is unpaired
-     - Not fixed. A VSS or VCM line between the FSB and VPR routes in the
-       core would remove the coupling
-     - listed as review_fsb_coupling in signoff/pending
+     - Fixed. A VSS line runs between the VPR and FSB routes, and FSB
+       crosses the VPR track on metal2 under a VSS cover. VSS was chosen over
+       VCM because VCM is not driven in power-down (H6)
+     - extraction of the drawn core (signoff run of signoff/pocna_core.toml
+       --only pex, 2026-12-24): C(FSB, VPR) = 0.33 fF, so each FS edge steps
+       VCM - VPR by about 0.14 mV by the same ratio (not simulated)
