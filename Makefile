@@ -148,6 +148,30 @@ settling: build
 	  done; } > doc/runs/settling.txt
 	@cat doc/runs/settling.txt
 
+# VCM - VPR after 25 cycles of 2 ms asleep (design review H1), for awake
+# times at tt that bracket the least one within 5 mV, and for that awake time
+# at ss_cold and ff_hot. Two runs go at once. A failed run fails the target
+# once the record is written.
+DUTY_RUNS := tt:2 tt:5 tt:8 tt:9 tt:10 ss_cold:9 ff_hot:9
+DUTY_DIR  := build/signoff/duty-cycle
+
+.PHONY: duty-cycle
+duty-cycle: build
+	@rm -rf $(DUTY_DIR); mkdir -p doc/runs $(DUTY_DIR)
+	@echo $(DUTY_RUNS) | tr ' ' '\n' | OMP_NUM_THREADS=1 xargs -P 2 -I RUN sh -c ' \
+	  name=$$(echo $$1 | tr : -); \
+	  signoff sim signoff/pocna.toml duty --corner $${1%%:*} --samples 0 --at awake_ms=$${1#*:} \
+	    --out $(DUTY_DIR)/$$name > $(DUTY_DIR)/$$name.log 2>&1; \
+	  echo $$? > $(DUTY_DIR)/$$name.status' sh RUN
+	{ echo "# make duty-cycle: benches/duty.sp through signoff sim, 25 cycles of 2 ms asleep, CORNER:AWAKE_MS for each of $(DUTY_RUNS)"; \
+	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks, sequencer in Icarus through d_cosim"; \
+	  for run in $(DUTY_RUNS); do name=$$(echo $$run | tr : -); \
+	    $(call RECORD_FIGURES,$(DUTY_DIR)/$$name); \
+	    echo "# $$name: exit status $$(cat $(DUTY_DIR)/$$name.status 2>/dev/null || echo missing)"; \
+	  done; } > doc/runs/duty-cycle.txt
+	@cat doc/runs/duty-cycle.txt
+	@! grep -Eq '^# .*exit status ([1-9]|missing)' doc/runs/duty-cycle.txt
+
 # The noise estimate at tt process and 1.8 V against temperature
 NOISE_TEMPERATURES := 27 37 50 70
 noise-temperature: build
