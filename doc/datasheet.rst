@@ -319,8 +319,12 @@ The following limits of use apply.
 * At ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s.
   A 10 s sleep ends 13.7 mV off, mostly through the drain of the LVT device
   MRD on VPR.
-* After 25 cycles of 2 ms asleep and 2 ms awake, VCM - VPR is 6.3 mV off at tt
-  and 1.5 mV at ff_hot. A minimum awake time per cycle is not set yet.
+* With sleeps of 2 ms the channel must stay awake for at least 9 ms per
+  cycle. After 25 such cycles VCM - VPR is 4.9 mV off at tt, 4.0 mV at
+  ss_cold and 2.8 mV at ff_hot (``make duty-cycle``, doc/runs/duty-cycle.txt,
+  2026-12-24, on the core before the VSS shield between FSB and VPR). Each
+  release leaves a residual that the awake loop removes slowly, so with 2 ms
+  awake the error reaches 6.3 mV at tt. Longer sleeps were not run in cycles.
 * VCM is not driven in power-down and falls toward VSS within a second.
 
 6 Noise and temperature

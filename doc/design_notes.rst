@@ -253,6 +253,23 @@ Model (pocna_channel.va, model/extract.py)
   96 % of the set amplitude, because the positive lobe overlaps the trough.
   Fix: the shape is scaled by its own trough.
 
+Duty-cycle bench (benches/duty.sp)
+----------------------------------
+
+* **A param used only inside an expression.** signoff refused
+  ``--at awake_ms`` because the deck used the param only inside
+  ``{(sleep_ms + awake_ms) * 1m}``. Fix: ``.param awake = {awake_ms * 1m}``,
+  and the same for the sleep.
+* **No awake operating point with the sequencer.** The sequencer's registers
+  are unknown until pd first rises. Fix: a digital OR on en and AND on fs,
+  with an init signal, hold EN high and FS low until 1 us after pd first
+  rises.
+* **A free-running clock is slow.** A 100 kHz clock over the whole run puts
+  a time point every few us. Fix: the clock runs at 100 kHz for 2.1 ms
+  around each release and at 10 Hz otherwise. d_cosim warns once per cycle
+  that an event is 2 ns in the past where the window opens, while pd is high
+  and the sequencer is in reset.
+
 Sequencer (pocna_wake)
 ----------------------
 

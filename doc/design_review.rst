@@ -359,10 +359,13 @@ were not run in the review.
      - The DAC switch MC was redrawn (H8), which cut its charge at release.
        The residual left at tt and ss_cold comes from RD sharing its offset
        with VPR, and is not fixed
-     - the same 25-cycle transient on the present gate bias, 2026-12-24:
-       -1.5 mV at ff_hot and -6.3 mV at tt after 25 cycles. A minimum awake
-       time per cycle is still to be set; listed as review_duty_cycle in
-       signoff/pending
+     - ``make duty-cycle`` (doc/runs/duty-cycle.txt, 2026-12-24, extracted
+       core before the VSS shield of H9, sequencer through d_cosim): after 25
+       cycles of 2 ms asleep the error 1 ms after the last release is -6.27,
+       -5.60, -5.03, -4.86 and -4.70 mV at tt for 2, 5, 8, 9 and 10 ms
+       awake, and -3.96 mV at ss_cold and -2.83 mV at ff_hot for 9 ms awake.
+       The least awake time per cycle of 2 ms asleep is 9 ms. Longer sleeps
+       have no duty-cycle run; listed as review_duty_cycle in signoff/pending
    * - H2
      - A trim code changed during the hold keeps the old code's VCM - VPR:
        after a change from code 4 to 8 the error 1 ms after release is -22 to
