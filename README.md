@@ -65,7 +65,7 @@ During power-down and fast-settle the gate bias holds VCM - VPR, the pseudo-resi
 | ss_cold | -1.20 mV | -2.67 mV | 4.41 s |
 | ff_hot | -0.39 mV | -2.12 mV | 1.02 s |
 
-The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4).
+The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 9 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, run on the core before the VSS shield between FSB and VPR).
 
 ### Model and record
 
@@ -104,6 +104,7 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 | `make replica` | the replica against the pseudo-resistor at tt, ss_cold and ff_hot (design review R11), recorded in doc/runs/replica.txt |
 | `make crossings` | the ac, supply, loop and startup benches at the four crossings of the ranges, recorded in doc/runs/crossings.txt |
 | `make settling` | VCM - VPR after release from 10 ms and 1 s sleeps and from power-up, at the three corners, recorded in doc/runs/settling.txt |
+| `make duty-cycle` | 25 cycles of 2 ms asleep at several awake times and corners (design review H1), recorded in doc/runs/duty-cycle.txt |
 | `make noise-temperature` | the noise estimate at tt process and 1.8 V for 27, 37, 50 and 70 C, recorded in doc/runs/noise-temperature.txt |
 | `make doc/layout.png` | the picture of the drawn core, rendered with KLayout's Python module |
 | `make doc/sequencer.png` | the picture of the routed sequencer, rendered from the flow's final GDS |
