@@ -95,19 +95,19 @@ wake baseline 6) with fixed seeds.
      - Status
    * - Mid-band gain at 1 kHz
      - 40.2 to 42.2 dB
-     - 40.982 dB
+     - 40.983 dB
      - ff_hot
      - extracted core
      - met
    * - Mid-band gain, mismatch
      - 40.2 to 42.2 dB
-     - 40.985 dB
-     - ff_hot sample 4
+     - 40.980 dB
+     - ff_hot sample 1
      - extracted core
      - met
    * - Upper -3 dB corner
      - at least 6 kHz
-     - 19.43 kHz
+     - 19.42 kHz
      - ff_hot
      - extracted core
      - met
@@ -119,13 +119,13 @@ wake baseline 6) with fixed seeds.
      - met
    * - fHP trimmed, mismatch
      - 0.5 to 2 Hz
-     - 0.927 Hz
-     - tt sample 3
+     - 0.954 Hz
+     - tt sample 6
      - extracted core
      - met
    * - fHP at code 4 before trim (stretch)
      - none
-     - 0.534 to 0.940 Hz
+     - 0.423 to 1.033 Hz
      - all runs
      - extracted core
      - measured
@@ -149,14 +149,14 @@ wake baseline 6) with fixed seeds.
      - met
    * - Baseline 0.25 to 1.25 ms after release
      - at most 10 mV
-     - 0.119 mV
+     - 0.088 mV
      - ff_hot
      - extracted core
      - met
    * - Baseline after release, mismatch
      - at most 10 mV
-     - 2.40 mV
-     - tt sample 3
+     - 1.96 mV
+     - tt sample 1
      - extracted core
      - met
    * - Gain after release against AC
@@ -179,7 +179,7 @@ wake baseline 6) with fixed seeds.
      - met
    * - Power-down supply current
      - at most 50 nA
-     - 0.28 nA
+     - 0.29 nA
      - ff_hot
      - extracted core
      - met
@@ -253,9 +253,7 @@ doc/runs/noise-attempts.txt, and the row stays in signoff/pending.
 ================
 
 The curves below are drawn by ``make curves`` (doc/plots.py) from the CI run
-of 2026-12-24, except the noise densities, which come from the model bench at
-tt run again with ``signoff sim`` on the same commit (its figures equal the CI
-run's), and the record, which comes from ``make record``.
+of 2026-12-24 and, for the record, from ``make record``.
 
 .. image:: response.png
 
@@ -281,7 +279,7 @@ estimate does.
 ========================
 
 While pd is high, en is low, fs is high and ready is low, without a clock.
-The supply current is then 0.28 nA at ff_hot, and the host's bias current is
+The supply current is then 0.29 nA at ff_hot, and the host's bias current is
 steered to VSS. The sequencer's timing against the first rising clock edge
 that finds pd low (E1) is given below; the testbench checks it edge by edge.
 
@@ -397,11 +395,11 @@ column beside it.
 Corner  Gain error  fLP, model /    fHP, model /    Noise, model /    Model noise with
                     transistors     transistors     transistors       PR and junctions
 ======= =========== =============== =============== ================= ================
-tt      0.048 dB    20.15 / 20.23   0.976 / 1.015   4.34 / 4.34 uV    6.14 uV
+tt      0.048 dB    20.14 / 20.22   0.976 / 1.015   4.34 / 4.34 uV    6.14 uV
                     kHz             Hz (code 6)
-ss_cold 0.038 dB    20.02 / 20.07   0.991 / 1.081   3.85 / 3.86 uV    5.47 uV
+ss_cold 0.038 dB    20.00 / 20.06   0.991 / 1.081   3.85 / 3.86 uV    5.48 uV
                     kHz             Hz (code 8)
-ff_hot  0.067 dB    19.31 / 19.44   1.039 / 1.044   5.19 / 5.19 uV    9.96 uV
+ff_hot  0.067 dB    19.29 / 19.42   1.039 / 1.044   5.20 / 5.19 uV    9.96 uV
                     kHz             Hz (code 6)
 ======= =========== =============== =============== ================= ================
 

@@ -21,22 +21,22 @@ Every figure in the table below is from one run, the `signoff run signoff/pocna.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.982 dB | ff_hot | 40.982 to 41.063 | extracted core | met |
-| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.985 dB | ff_hot sample 4 | 40.985 to 41.084 | extracted core | met |
-| Upper -3 dB corner | at least 6 kHz | 19.43 kHz | ff_hot | 19.43 to 20.23 kHz | extracted core | met |
+| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.983 dB | ff_hot | 40.983 to 41.058 | extracted core | met |
+| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.980 dB | ff_hot sample 1 | 40.980 to 41.080 | extracted core | met |
+| Upper -3 dB corner | at least 6 kHz | 19.42 kHz | ff_hot | 19.42 to 20.22 kHz | extracted core | met |
 | fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.967 Hz | ss_cold | 0.967 to 1.045 | extracted core | met |
-| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.927 Hz | tt sample 3 | 0.927 to 1.063 | extracted core | met |
-| fHP at the default code, before trim (stretch) | none | | | 0.610 to 0.728 Hz; mismatch 0.534 to 0.940 | extracted core | measured |
+| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.954 Hz | tt sample 6 | 0.954 to 1.044 | extracted core | met |
+| fHP at the default code, before trim (stretch) | none | | | 0.610 to 0.728 Hz; mismatch 0.423 to 1.033 | extracted core | measured |
 | Input noise, 1 Hz to 10 kHz, .noise with the junction and pseudo-resistor channel noise added | at most 7 uVrms | 9.37 uVrms | ff_hot | 5.72 to 9.37 | extracted core | missed at ff_hot, pending |
 | Input noise at typical (stretch) | at most 5 uVrms | 6.30 uVrms | tt | | extracted core | missed |
 | Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 41.065 dB | tt | | extracted core | met |
 | Whole-channel gain after wake-up | 40.2 to 42.2 dB | 41.001 dB | ff_hot | 41.001 to 41.065 | extracted core | met |
-| Baseline after release | at most 10 mV | 0.119 mV | ff_hot | 0.030 to 0.119 | extracted core | met |
-| Baseline after release, mismatch | at most 10 mV | 2.40 mV | tt sample 3 | 0.32 to 2.40 | extracted core | met |
+| Baseline after release | at most 10 mV | 0.088 mV | ff_hot | 0.025 to 0.088 | extracted core | met |
+| Baseline after release, mismatch | at most 10 mV | 1.96 mV | tt sample 1 | 0.53 to 1.96 | extracted core | met |
 | Gain after release against AC | at most 0.5 dB | 0.018 dB | ff_hot | 0.004 to 0.018 | extracted core | met |
 | THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 6.87 % | ss_cold | 0.59 to 6.87 | extracted core | missed |
 | Active supply current of the channel; the host's 1 uA bias current is not in it | at most 24 uA | 22.91 uA | tt | | extracted core | met |
-| Power-down supply current | at most 50 nA | 0.28 nA | ff_hot | | extracted core | met |
+| Power-down supply current | at most 50 nA | 0.29 nA | ff_hot | | extracted core | met |
 | Differential phase margin | at least 60 deg | 91.7 deg | ss_cold | 91.7 to 92.6 | schematic | met |
 | Common-mode phase margin | at least 45 deg | 54.6 deg | ss_cold | 54.6 to 58.1 | schematic | met |
 | Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.29 mV | ss_cold | 0.87 to 2.29 | extracted core | met |
@@ -53,7 +53,7 @@ The noise misses at ff_hot because the fast-settle switch's LVT diffusion on X c
 
 ![The drawn core](doc/layout.png)
 
-The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the CI run of 2026-12-24, DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.99 to 41.08 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. core_noise misses at ff_hot with 9.37 uVrms, for the cause given above. The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF against the 0.3 fF budget. The core is 194.8 by 526.1 um (102,484 um2), which misses the 20,000 um2 stretch row core_area. The picture above is rendered by `make doc/layout.png` from the GDS that `make layout` writes.
+The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the CI run of 2026-12-24 on the core with the VSS shield between FSB and VPR and end dummies on the OTA's source and sink rows, DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.98 to 41.08 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. core_noise misses at ff_hot with 9.37 uVrms, for the cause given above. The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF against the 0.3 fF budget. The core is 194.8 by 526.1 um (102,484 um2), which misses the 20,000 um2 stretch row core_area. The picture above is rendered by `make doc/layout.png` from the GDS that `make layout` writes.
 
 ### Power-down and wake-up
 
@@ -69,7 +69,7 @@ The goal is 5 mV. The first wake after power-up takes seconds, because the DAC c
 
 ### Model and record
 
-The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the CI run its 1 kHz gain was within 0.038 to 0.067 dB of the transistors, its fLP within 0.7 %, and its plain noise within 0.2 % (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 60 ms after the step, and the model ends the 20 ms at -0.164 V against -0.147 V for the transistors.
+The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the CI run its 1 kHz gain was within 0.038 to 0.067 dB of the transistors, its fLP within 0.7 %, and its plain noise within 0.3 % (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 60 ms after the step, and the model ends the 20 ms at -0.164 V against -0.147 V for the transistors.
 
 ![The 10 s record and the step](doc/record.png)
 
