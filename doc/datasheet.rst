@@ -275,6 +275,10 @@ estimate does.
 
 .. image:: wake.png
 
+The wake-up at tt is shown above with the sequencer acting. The outputs are
+held together until fs falls, 95 us after release, and the 1 kHz tone is at
+its full gain in the fit window.
+
 5 Power-down and wake-up
 ========================
 
@@ -450,3 +454,9 @@ two, 104,623 um2.
   model.
 * The model's record was compared with the transistors over the 20 ms after
   the step at tt only.
+* The records of ``make settling``, ``make noise-temperature``,
+  ``make crossings`` and ``make duty-cycle`` were run on the core before the
+  VSS shield between FSB and VPR and the OTA's end dummies were drawn. Between
+  the two CI runs of 2026-12-24, before and after those changes, the gain at
+  tt moved from 41.0549 to 41.0546 dB and the noise estimate from 6.300 to
+  6.301 uVrms.
