@@ -17,7 +17,7 @@ Pocna is one channel of a band-pass neural recording amplifier for SKY130, built
 
 ## Results
 
-Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-24. The core pocna_core is its drawn layout, extracted with capacitance only; pocna_bias and pocna_gatebias are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the extracted net capacitances lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`. The datasheet, doc/datasheet.rst, gives the same figures with the curves, the timing and the limits of use.
+Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-24. The core pocna_core is its drawn layout, extracted with capacitance only; pocna_bias and pocna_gatebias are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the extracted net capacitances lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`. The datasheet, doc/datasheet.rst, gives the same figures with the curves, the timing and the limits of use. The records in doc/runs/ of `make settling`, `make noise-temperature`, `make crossings` and `make duty-cycle` were run before the VSS shield between FSB and VPR and the OTA's end dummies were drawn; those two changes moved the gain at tt by 0.0003 dB and the noise estimate by 0.001 uVrms between the two CI runs of the day.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
