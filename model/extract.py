@@ -48,9 +48,12 @@ class Corner:
             raise SystemExit(f"error: {missing} is not set, so there is no signoff run") from None
 
     def header_at(self, temp: float) -> str:
-        lines = [f".temp {temp:g}" if line.lower().startswith(".temp") else line
-                 for line in self.header.splitlines()]
-        return "\n".join(lines)
+        lines = self.header.splitlines()
+        # A header without .temp would run every block at ngspice's default
+        if not any(line.lower().startswith(".temp") for line in lines):
+            raise MeasurementError("the signoff header sets no .temp, so no block run has a temperature")
+        return "\n".join(f".temp {temp:g}" if line.lower().startswith(".temp") else line
+                         for line in lines)
 
     def run(self, name: str, body: str, temp: float | None = None) -> str:
         """Write NAME.sp with the header and the cells, run it, return its log."""
