@@ -3,7 +3,8 @@
 * loop.sp: differential and common-mode loop gain by double injection
 *------------------------------------------------------------------------------
 * The loop is assembled here from the leaf cells so that a probe can sit
-* between each OTA output (a) and everything it drives (b).
+* between each OTA output (a) and everything it drives (b). Run it through
+* loop_bench.py, which writes the wire loads beside it.
 
 *---- Supplies and bias --------------------------------------------------------
 vdd    vdd   0     {vdd}
@@ -41,16 +42,9 @@ xrtp   tp vcm vpr fsb vcm                                          pocna_pseudor
 xrtn   tn vcm vpr fsb vcm                                          pocna_pseudores
 
 *---- Wire loads of the drawn core ---------------------------------------------
-* Each net's total extracted capacitance (signoff's extraction of pocna_core),
-* lumped to ground; only the X-to-output couplings are kept as couplings.
-cwxp   xp    0     279f
-cwxn   xn    0     284f
-cwtp   tp    0     145f
-cwtn   tn    0     141f
-cwop   bp    0     329f
-cwon   bn    0     321f
-cbxp   xp    bn    0.12f
-cbxn   xn    bp    0.12f
+* loop_bench.py writes each net's extracted capacitance from the run's own
+* netlist of the core
+.include loop_loads.spice
 
 *---- Probes -------------------------------------------------------------------
 vprp   bp    ap    dc 0 ac 0

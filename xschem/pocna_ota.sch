@@ -18,18 +18,18 @@ C {devices/iopin.sym} 0 -465 0 0 {name=p8 lab=VBPC}
 C {devices/iopin.sym} 0 -440 0 0 {name=p9 lab=VBNC}
 C {devices/iopin.sym} 0 -415 0 0 {name=p10 lab=VCMFB}
 C {sky130_fd_pr/res_high_po_0p35.sym} 620 -440 0 0 {name=R3
-L=11.1
+L=7.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l12 lab=VDD}
 C {devices/lab_pin.sym} 600 -440 0 0 {name=l13 lab=VSS}
-T {12.5 kOhm, 0.15 V, a third of a top resistor} 750 -465 0 0 0.2 0.2 {}
+T {8.7 kOhm, 0.16 V at 18 uA} 750 -465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -280 0 0 {name=M1
-W=240
+W=360
 L=8
-nf=48
+nf=72
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,11 +42,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 580 -280 0 0 {name=l14 lab=VBP}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l15 lab=VDD}
-T {12 uA, three top sources wide at equal L} 730 -305 0 0 0.2 0.2 {}
+T {18 uA, eighteen top sources wide at equal L} 730 -305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -80 0 0 {name=M2
-W=680
+W=900
 L=0.45
-nf=68
+nf=90
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,9 +61,9 @@ C {devices/lab_pin.sym} 420 -50 0 1 {name=l17 lab=foldn}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l18 lab=INP}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l19 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -80 0 0 {name=M3
-W=680
+W=900
 L=0.45
-nf=68
+nf=90
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,27 +77,27 @@ spiceprefix=X
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l20 lab=foldp}
 C {devices/lab_pin.sym} 780 -80 0 0 {name=l21 lab=INN}
 C {devices/lab_pin.sym} 820 -80 0 1 {name=l22 lab=tail}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1320 -440 0 0 {name=R4
+C {sky130_fd_pr/res_high_po_0p35.sym} 1320 -440 0 0 {name=R4[3:0]
 L=36.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1320 -470 0 1 {name=l24 lab=VDD}
+C {devices/lab_pin.sym} 1320 -470 0 1 {name=l24 lab=VDD,rtp[2:0]}
 C {devices/lab_pin.sym} 1300 -440 0 0 {name=l25 lab=VSS}
-T {37.5 kOhm, 0.15 V, cuts the top source noise} 1450 -465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 -440 0 0 {name=R5
+T {Four units of 37.5 kOhm in series, 0.15 V at 1 uA} 1450 -465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 -440 0 0 {name=R5[3:0]
 L=36.2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1920 -470 0 1 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 1920 -470 0 1 {name=l41 lab=VDD,rtn[2:0]}
 C {devices/lab_pin.sym} 1900 -440 0 0 {name=l42 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -280 0 0 {name=M4
-W=80
+W=20
 L=8
-nf=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,11 +110,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 -280 0 0 {name=l27 lab=VBP}
 C {devices/lab_pin.sym} 1320 -280 0 1 {name=l28 lab=VDD}
-T {4 uA, L of the tail so that W sets 12 : 4} 1430 -305 0 0 0.2 0.2 {}
+T {1 uA, L of the tail so that W sets 18 : 1} 1430 -305 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -280 0 0 {name=M5
-W=80
+W=20
 L=8
-nf=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -256,11 +256,14 @@ N 420 -160 620 -160 {lab=tail}
 N 620 -160 820 -160 {lab=tail}
 N 420 -160 420 -110 {lab=tail}
 N 820 -160 820 -110 {lab=tail}
-T {M2, M3  6 uA each in weak inversion, gm 137 uS, 0.7 pF of gate.
+T {M2, M3  9 uA each in weak inversion, gm 207 uS and 0.84 pF of gate at tt.
+        The output branches need only nA of slew, so the tail takes 18 of
+        the 20 uA and the sink and top noise fall as 1/gm1^2.
+        W = 900 at L = 0.45: the flicker falls with area, but the gate adds
+        to (C1 + C2 + Cin)/C1, so L = 0.9 or W = 1200 read higher at ff_hot.
         L = 0.45 for the fold node resistance} 380 0 0 0 0.2 0.2 {}
 T {Top sources, cascodes and folded sinks} 1200 -560 0 0 0.4 0.4 {}
 T {P side, the N side mirrors it} 1200 -520 0 0 0.2 0.2 {}
-N 1320 -410 1320 -360 {lab=topsrcp}
 N 1320 -360 1320 -310 {lab=topsrcp}
 C {devices/lab_pin.sym} 1320 -360 0 0 {name=l23 lab=topsrcp}
 N 1320 -250 1320 -200 {lab=topp}
@@ -275,7 +278,6 @@ C {devices/lab_pin.sym} 1320 120 0 0 {name=l32 lab=foldp}
 N 1320 230 1320 280 {lab=sinkp}
 N 1320 280 1320 330 {lab=sinkp}
 C {devices/lab_pin.sym} 1320 280 0 0 {name=l35 lab=sinkp}
-N 1920 -410 1920 -360 {lab=topsrcn}
 N 1920 -360 1920 -310 {lab=topsrcn}
 C {devices/lab_pin.sym} 1920 -360 0 0 {name=l40 lab=topsrcn}
 N 1920 -250 1920 -200 {lab=topn}
@@ -290,3 +292,5 @@ C {devices/lab_pin.sym} 1920 120 0 0 {name=l49 lab=foldn}
 N 1920 230 1920 280 {lab=sinkn}
 N 1920 280 1920 330 {lab=sinkn}
 C {devices/lab_pin.sym} 1920 280 0 0 {name=l52 lab=sinkn}
+C {devices/lab_pin.sym} 1320 -410 0 1 {name=l57 lab=rtp[2:0],topsrcp}
+C {devices/lab_pin.sym} 1920 -410 0 1 {name=l58 lab=rtn[2:0],topsrcn}
