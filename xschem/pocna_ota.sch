@@ -161,9 +161,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1880 -120 0 0 {name=l47 lab=VBPC}
 C {devices/lab_pin.sym} 1920 -120 0 1 {name=l48 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 40 0 0 {name=M8
-W=40
-L=5
-nf=8
+W=80
+L=10
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -176,11 +176,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 40 0 0 {name=l33 lab=VBNC}
 C {devices/lab_pin.sym} 1320 40 0 1 {name=l34 lab=VSS}
-T {Wide, sharp knee for outputs down to 0.45 V} 1430 15 0 0 0.2 0.2 {}
+T {800 um2, because at 1 uA its flicker reaches
+the output through the fold node} 1430 15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 40 0 0 {name=M9
-W=40
-L=5
-nf=8
+W=80
+L=10
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
