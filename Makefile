@@ -2,7 +2,7 @@
 # Makefile: netlists, sequencer, model and tests of the Pocna channel
 # ------------------------------------------------------------------------------
 
-LEAVES   := pocna_ota pocna_cmfb pocna_pseudores pocna_caparray pocna_bias pocna_gatebias
+LEAVES   := pocna_ota pocna_cmfb pocna_pseudores pocna_caparray pocna_bias pocna_gatebias pocna_fsgate
 XSCHEMRC := xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 

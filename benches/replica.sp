@@ -48,7 +48,7 @@ foreach code 0 4 15
   op
   let irep = @m.xunit.msky130_fd_pr__pfet_g5v0d10v5[id]
   let vsg = v(vcm) - v(vpr)
-  let ja = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let ja = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_g5v0d10v5[ibd]
   let junit = @m.xunit.msky130_fd_pr__pfet_g5v0d10v5[ibd]
   echo "replica_unit_current $code $&irep"
   echo "replica_unit_junction $code $&junit"

@@ -139,8 +139,39 @@ xpair  a b g fsb w  pocna_pseudores
 """
 
 
+# The driver with the four switch gates and the 71 fF of FSB's wire in the
+# drawn core. EN rises at 2 us with FS high, and the kick follows within 1.5 us.
+GATE = """
+vdd    vdd  0  {{vdd}}
+vfs    fs   0  {{vdd}}
+ven    en   0  pwl(0 0 2u 0 2.01u {{vdd}})
+vw     w    0  {vcm:.9g}
+xdrive vdd 0 fs en fsb  pocna_fsgate
+xload1 w w w fsb w  pocna_pseudores
+xload2 w w w fsb w  pocna_pseudores
+xload3 w w w fsb w  pocna_pseudores
+xload4 w w w fsb w  pocna_pseudores
+cwire  fsb  0  71f
+"""
+
+
+def switch_gate_level(corner: Corner, temp: float, vcm: float) -> float:
+    """FSB once pocna_fsgate has kicked it below VSS to close the switches."""
+    body = GATE.format(vcm=vcm) + """
+.control
+tran 10n 12u 0 20n uic
+meas tran level find v(fsb) at=11.9u
+echo "gate_level $&level"
+.endc"""
+    level = echoed(corner.run(f"block_gate_{temp:g}", body, temp), "gate_level")[None]
+    if level > 0:
+        raise MeasurementError(f"FSB is at {level:g} V after the kick, not below VSS")
+    return level
+
+
 def pair_conductance(corner: Corner, temp: float, vcm: float, vpr: dict) -> dict:
     """G0 of one pair at VCM, at the VPR of every code, and the junction and switch on X."""
+    closed = switch_gate_level(corner, temp, vcm)
     steps = []
     for code in CODES:
         steps.append(f"alter vg dc = {vpr[code]:.9g}\n"
@@ -155,7 +186,7 @@ op
 let gj = -i(va) / 5e-3
 echo "pair_junction $&gj"
 alter vb dc = {vcm:.9g}
-alter vfsb dc = 0
+alter vfsb dc = {closed:.9g}
 op
 let gs = -i(va) / 5e-3
 echo "pair_switch $&gs"

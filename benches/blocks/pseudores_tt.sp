@@ -63,18 +63,18 @@ foreach code 0 4 15
   let irep  = k*@m.xunit.msky130_fd_pr__pfet_g5v0d10v5[id]
   let idac  = @m.xgb.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
   let vsg   = v(vcm) - v(vpr)
-  let ja    = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let ja    = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[ibd] + @m.xpr.xms.msky130_fd_pr__pfet_g5v0d10v5[ibd]
   let jrep  = k*@m.xunit.msky130_fd_pr__pfet_g5v0d10v5[ibd]
-  let jpark = @m.xgb.xmpk.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let jhold = @m.xgb.xmrd.msky130_fd_pr__pfet_01v8_lvt[ibd] + @m.xgb.xmrd.msky130_fd_pr__pfet_01v8_lvt[ibs]
   let jcasc = @m.xgb.xmc.msky130_fd_pr__pfet_01v8_lvt[ibs]
-  let jvpr  = jrep + jpark + jcasc
+  let jvpr  = jrep + jhold + jcasc
   let ratio = @m.xpr.xma.msky130_fd_pr__pfet_g5v0d10v5[gds]*vt*k/irep
   echo "i_rep_code{$code}_a = $&irep"
   echo "i_dac_code{$code}_a = $&idac"
   echo "vcm_minus_vpr_code{$code}_v = $&vsg"
   echo "i_junction_a_code{$code}_a = $&ja"
   echo "i_junction_vpr_replica_code{$code}_a = $&jrep"
-  echo "i_junction_vpr_park_code{$code}_a = $&jpark"
+  echo "i_junction_vpr_hold_code{$code}_a = $&jhold"
   echo "i_junction_vpr_cascode_code{$code}_a = $&jcasc"
   echo "i_junction_vpr_code{$code}_a = $&jvpr"
   echo "replica_ratio_code{$code} = $&ratio"
@@ -105,7 +105,8 @@ echo "kt4r_density_code4_v_per_rthz = $&kt4_density"
 echo "kt4r_over_noise_code4 = $&density_ratio"
 
 * ---- Fast-settle switch closed -----------------------------------------------
-alter vfsb dc = 0
+* FSB at the level that pocna_fsgate kicks it to at tt (fsgate_tt.sp)
+alter vfsb dc = -0.66
 op
 ac lin 1 1m 1m
 let ron = 1/real(i(vb))
