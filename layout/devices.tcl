@@ -20,6 +20,9 @@ proc open_cell {cell} {
   set ::LINES {}        ;# met2 lines: {net y xa xb}
   set ::TY [dict create] ;# trunk net -> {ymin ymax}
   set ::RLINES {}
+  set ::PORTBOX [dict create] ;# port off the trunks -> {layer x1 y1 x2 y2}
+  set ::TIE_NEAR 0      ;# ring ties start on the side of their trunk
+  set ::GVIAS {}        ;# gate vias: {net x y}
 }
 
 # ==============================================================================
@@ -146,10 +149,11 @@ proc tie {g ox oy xring} {
 
 # One row of units.  Diffusion contacts start at y0; row centred on x = 0.
 # lines: net -> y offset of its met2 line from y0.  glines: gate net -> offset
-# above the gate strip (only for rows with several gate nets). A unit given
+# beyond the gate strip (only for rows with several gate nets). A unit given
 # as its device alone is a dummy at a row end, tied to the ring.
-# Returns the row top.
-proc row {units y0 lines glines} {
+# gdir -1 is a row drawn with its gate contacts at the bottom, and gdx moves
+# the gate vias along the strip. Returns the row top.
+proc row {units y0 lines glines {gdir 1} {gdx 0}} {
   set gap 0.5
   set w [expr {-$gap}]
   foreach un $units {set w [expr {$w + [dwidth [lindex $un 0]] + $gap}]}
@@ -182,17 +186,25 @@ proc row {units y0 lines glines} {
     set sx2 [expr {$ox + [lindex $pcs end 2] + 0.06}]
     set sy1 [expr {$oy + [lindex $pcs 0 1] - 0.03}]
     set sy2 [expr {$oy + [lindex $pcs 0 3] + 0.03}]
-    set vy [expr {max(($sy1+$sy2)/2.0, $ctop + 0.30)}]
-    pt m1 $sx1 $sy1 $sx2 [expr {max($sy2, $vy + 0.16)}]
-    set gcx [expr {($sx1+$sx2)/2.0}]
+    if {$gdir > 0} {
+      set vy [expr {max(($sy1+$sy2)/2.0, $ctop + 0.30)}]
+      pt m1 $sx1 $sy1 $sx2 [expr {max($sy2, $vy + 0.16)}]
+    } else {
+      set cbot [expr {$oy + [lindex $cols 0 1] - 0.06}]
+      set vy [expr {min(($sy1+$sy2)/2.0, $cbot - 0.30)}]
+      pt m1 $sx1 [expr {min($sy1, $vy - 0.16)}] $sx2 $sy2
+      set top [expr {max($top, $ctop)}]
+    }
+    set gcx [expr {($sx1+$sx2)/2.0 + $gdx}]
     if {[llength $glines] == 0} {
       v1 $gcx $vy
       dict lappend vx $gn,$vy $gcx
       set top [expr {max($top, $vy + 0.2)}]
     } else {
-      set ly [expr {$vy + [dict get $glines $gn]}]
-      pt m1 [expr {$gcx-0.16}] $vy [expr {$gcx+0.16}] $ly
+      set ly [expr {$vy + $gdir * [dict get $glines $gn]}]
+      pt m1 [expr {$gcx-0.16}] [expr {min($vy,$ly)}] [expr {$gcx+0.16}] [expr {max($vy,$ly)}]
       v1 $gcx $ly
+      lappend ::GVIAS [list $gn $gcx $ly]
       dict lappend vx $gn,$ly $gcx
       set top [expr {max($top, $ly + 0.2)}]
     }
@@ -236,7 +248,8 @@ proc ntrunks {} {
 # ==============================================================================
 # Stack the row groups (one tap ring and well each) from the bottom.
 # groups: name welltype ringnet ...; ringnet VSS/VDD at the bottom/top rail,
-# otherwise tied to its trunk.
+# otherwise tied to its trunk. A row spec may end in a command prefix that
+# draws the row in place of row, called with the same arguments.
 proc build_groups {rowspecs groups {ystart 2.5} {minhw 0} {rgap 1.2}} {
   set hw $minhw
   foreach rs $rowspecs {set hw [expr {max($hw, [rowwidth [lindex $rs 2]]/2.0)}]}
@@ -256,8 +269,9 @@ proc build_groups {rowspecs groups {ystart 2.5} {minhw 0} {rgap 1.2}} {
     set y [expr {$y + $rgap + 0.3}]
     set nrow 0
     foreach rs $rowspecs {
-      lassign $rs rname rgroup units lines glines
+      lassign $rs rname rgroup units lines glines draw
       if {$rgroup ne $gname} continue
+      if {$draw eq ""} {set draw row}
       if {$nrow > 0 && $nrow % 2 == 0} {
         # tap strip every second row (latch-up: each diffusion within 15 um of a tap)
         set yc [expr {$y + 1.0}]
@@ -267,7 +281,7 @@ proc build_groups {rowspecs groups {ystart 2.5} {minhw 0} {rgap 1.2}} {
         set y [expr {$y + 2.0}]
       }
       incr nrow
-      set y [expr {[row $units $y $lines $glines] + 1.0}]
+      set y [expr {[{*}$draw $units $y $lines $glines] + 1.0}]
     }
     set ry2 [expr {$y - 1.0 + $rgap}]
     ring [expr {$wtype eq "nwell" ? "n" : "p"}] [expr {-$xr}] $ry1 $xr $ry2
@@ -276,8 +290,9 @@ proc build_groups {rowspecs groups {ystart 2.5} {minhw 0} {rgap 1.2}} {
     } elseif {$gi == $ng-1 && $rnet eq "VDD"} {
       set ::YRING_TOP $ry2; set ::XRTOP $xr
     } else {
-      v1 [expr {-$xr}] $ry1
-      line $rnet $ry1 [expr {-$xr}] [expr {-$xr}]
+      set xt [expr {$::TIE_NEAR && [tx $rnet] > 0 ? $xr : -$xr}]
+      v1 $xt $ry1
+      line $rnet $ry1 $xt $xt
     }
     set y [expr {$ry2 + 3.0}]
     incr gi
@@ -445,6 +460,10 @@ proc finish {topports botports portorder {xw {}}} {
     } elseif {$net eq "VSS"} {
       bx [expr {-$xw}] 0 $xw 2.0
       label $net c metal1
+    } elseif {[dict exists $::PORTBOX $net]} {
+      lassign [dict get $::PORTBOX $net] layer x1 y1 x2 y2
+      bx $x1 $y1 $x2 $y2
+      label $net c $layer
     } else {
       set x [tx $net]
       if {[lsearch $topports $net] >= 0} {

@@ -14,8 +14,8 @@
 set cmfb_y         6.0
 set cmfb_height    171.9
 set channel        12.0
-set ota_height     199.62
-set ota_width      72.73
+set ota_height     219.24
+set ota_width      74.57
 set gap            16.48
 set cap_top        17.4
 set cap_bottom     -90.3
@@ -27,19 +27,19 @@ set ota_top        [expr {$ota_y + $ota_height}]
 set cap_y          [expr {$ota_top + $gap + $cap_top}]
 set cap_lid        [expr {$cap_y - $cap_bottom}]
 
-# OTA trunks at its edges (first trunk, pitch)
-set ota_trunk      55.73
+# OTA trunks at its edges (first trunk, pitch), and its input risers
+set ota_trunk      56.77
 set ota_pitch      1.2
 set x_vbpc         $ota_trunk
 set x_vbnc         [expr {$ota_trunk + 1 * $ota_pitch}]
 set x_ota_out      [expr {$ota_trunk + 6 * $ota_pitch}]
-set x_ota_in       [expr {$ota_trunk + 7 * $ota_pitch}]
-set x_vcmfb        [expr {$ota_trunk + 8 * $ota_pitch}]
-set x_ota_vbp      [expr {$ota_trunk + 9 * $ota_pitch}]
+set x_vcmfb        [expr {$ota_trunk + 7 * $ota_pitch}]
+set x_ota_vbp      [expr {$ota_trunk + 8 * $ota_pitch}]
+set x_ota_in       41.73
 
 # VDD side rails, outside the OTA
-set x_rail_inner   73.5
-set x_rail_outer   77.0
+set x_rail_inner   75.35
+set x_rail_outer   78.85
 
 # side channel tracks, inside out
 set x_out          85.0
@@ -248,13 +248,9 @@ vwire metal3 [expr {-$x_ota_vbp}] $ota_top [expr {$y_escape + 0.2}] 0.6
 hwire metal3 $y_escape [expr {-$x_ota_vbp - 0.3}] [expr {-$x_vbp}] 0.4
 via3 [expr {-$x_vbp}] $y_escape
 
-# VBPC dips to metal2 under the XN stub on its way out
-set x_vbpc_up [expr {$x_ota_in + 1.87}]
+# VBPC leaves outside the X risers
 vwire metal3 $x_vbpc $ota_top [expr {$y_escape + 0.2}] 0.6
-via2 $x_vbpc $y_escape
-hwire metal2 $y_escape $x_vbpc $x_vbpc_up 0.4
-via2 $x_vbpc_up $y_escape
-hwire metal3 $y_escape $x_vbpc_up $edge 0.4
+hwire metal3 $y_escape $x_vbpc $edge 0.4
 
 # ==============================================================================
 # Array inputs
@@ -265,14 +261,15 @@ hwire metal3 $y_inn 63.9 $edge 1.0
 # ==============================================================================
 # X and T nodes
 # ==============================================================================
-# The X nodes jog on metal3 just above the OTA and meet the array on metal4.
+# The X nodes rise from the pair on metal3, jog just above the OTA out to the
+# switch of the feedback pseudo-resistor, and meet the array on metal4.
 foreach side {-1 1} {
     set x_cap [expr {$side * 51.88}]
     set x_ota [expr {$side * $x_ota_in}]
-    set x_end [expr {$side * max($x_rf - 9.0, $x_ota_in + 0.3)}]
+    set x_end [expr {$side * ($x_rf - 9.0 + 0.2)}]
     vwire metal4 $x_cap [expr {$y_x - 0.3}] [expr {$ota_top + $gap}] 1.2
     via3 $x_cap $y_x
-    hwire metal3 $y_x $x_end $x_cap 0.4
+    hwire metal3 $y_x $x_end [expr {$x_ota - $side * 0.3}] 0.4
     vwire metal3 $x_ota $ota_top [expr {$y_x + 0.2}] 0.6
 }
 
