@@ -1,6 +1,6 @@
 * settling.sp
 *------------------------------------------------------------------------------
-* settling.sp: VCM - VPR through power-down and release
+* settling.sp: VCM, VCM - VPR and the output through power-down
 *------------------------------------------------------------------------------
 
 *---- Include -----------------------------------------------------------------
@@ -40,9 +40,15 @@ vt3    t3s   0     0
 rt3    t3s   trim3 10k
 
 *---- Electrodes ---------------------------------------------------------------
-vin    vd    0     dc 0 ac 1
-einp   ep    0     vd 0 0.5
-einn   en_   0     vd 0 -0.5
+* The 1 s run carries 1 mVpp at 1 kHz from release, with a zero crossing at
+* the fast-settle edge 80 us later, as in the wake bench. The DC value is the
+* source's value before release, so the operating point sees no step.
+.param sine_amp   = 0
+.param sine_phase = -28.8
+vin    vsig  0     dc {sine_amp*sin(sine_phase*3.14159265/180)} ac 1
++                  sin(0 {sine_amp} 1k {trel} 0 {sine_phase})
+einp   ep    0     vsig 0 0.5
+einn   en_   0     vsig 0 -0.5
 rep    ep    e1p   10k
 cep    e1p   inp   1n
 ren    en_   e1n   10k
@@ -76,9 +82,15 @@ set wr_vecnames
 * awake operating point, default code and code 5
 op
 let vd_awake = v(xdut.vcm) - v(xdut.vpr)
+let vcm_awake = v(xdut.vcm)
+let vod_awake = v(outp) - v(outn)
+let vcm_diode = @m.xdut.xbias.xm16.msky130_fd_pr__nfet_01v8[id]
 let supply = v(vdd)
 set supply = "$&supply"
 echo "settling_vd_awake $&vd_awake"
+echo "settling_vcm_awake $&vcm_awake"
+echo "settling_vod_awake $&vod_awake"
+echo "settling_vcm_diode $&vcm_diode"
 alter vt0 dc = $supply
 op
 let vd_code5 = v(xdut.vcm) - v(xdut.vpr)
@@ -90,26 +102,41 @@ op
 ac dec 20 0.05 1k
 let gain = v(outp) - v(outn)
 wrdata settling_ac.txt gain
+ac lin 1 1k 1k
+let gain_1k = db(v(outp) - v(outn))
+echo "settling_ac_gain_db $&gain_1k"
 
 * hold runs, 10 ms and 1 s of power-down
 save xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
+save outp outn vsig ibias
 tran 1u 15.2m 0 50u
 let vd = v(xdut.vcm) - v(xdut.vpr)
+let vcm = v(xdut.vcm)
 let imrd = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata settling_10ms.txt vd xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn imrd
+let vout = v(outp) - v(outn)
+let vinput = v(vsig)
+let vpin = v(ibias)
+wrdata settling_10ms.txt vd vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn imrd vout vinput vpin
 rusage trantime
 
 alterparam sleep = 1
+alterparam sine_amp = 0.5m
 reset
 save xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
+save outp outn vsig ibias
 tran 10u 1.0052 0 5m
 let vd = v(xdut.vcm) - v(xdut.vpr)
+let vcm = v(xdut.vcm)
 let imrd = @m.xdut.xgate.xmrd.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata settling_1s.txt vd xdut.vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn imrd
+let vout = v(outp) - v(outn)
+let vinput = v(vsig)
+let vpin = v(ibias)
+wrdata settling_1s.txt vd vcm xdut.vpr xdut.xgate.rd xdut.xgate.gn imrd vout vinput vpin
 rusage trantime
 
 * cold start
 alterparam sleep = 104u
+alterparam sine_amp = 0
 alterparam tpd = 1u
 alterparam en0 = 0
 alterparam fs0 = $supply

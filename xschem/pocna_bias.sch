@@ -31,8 +31,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l11 lab=IBIAS}
-C {devices/lab_pin.sym} 280 -240 0 0 {name=l12 lab=IBIAS}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=l11 lab=ibin}
+C {devices/lab_pin.sym} 280 -240 0 0 {name=l12 lab=ibin}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 320 -240 0 1 {name=l14 lab=VSS}
 T {1 uA from the pin, two units} 430 -265 0 0 0.2 0.2 {}
@@ -50,13 +50,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=IBIAS}
-C {devices/lab_pin.sym} 280 -40 0 0 {name=l16 lab=IBIAS}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=ibin}
+C {devices/lab_pin.sym} 280 -40 0 0 {name=l16 lab=ibin}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=M3
-W=1
-L=0.5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 320 0 0 {name=M3
+W=0.42
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -65,12 +65,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l73 lab=IBIAS}
 C {devices/lab_pin.sym} 1180 320 0 0 {name=l74 lab=ENB}
-C {devices/lab_pin.sym} 1220 350 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 1220 350 0 1 {name=l75 lab=VCM}
 C {devices/lab_pin.sym} 1220 320 0 1 {name=l76 lab=VSS}
 T {Takes the host current while EN is low} 1330 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=M4
@@ -87,7 +87,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -40 0 0 {name=l25 lab=IBIAS}
+C {devices/lab_pin.sym} 680 -40 0 0 {name=l25 lab=ibin}
 C {devices/lab_pin.sym} 720 -10 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 720 -40 0 1 {name=l27 lab=VSS}
 T {0.5 uA, one unit} 830 -65 0 0 0.2 0.2 {}
@@ -131,7 +131,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 -40 0 0 {name=l35 lab=IBIAS}
+C {devices/lab_pin.sym} 1180 -40 0 0 {name=l35 lab=ibin}
 C {devices/lab_pin.sym} 1220 -10 0 1 {name=l36 lab=VSS}
 C {devices/lab_pin.sym} 1220 -40 0 1 {name=l37 lab=VSS}
 T {Half unit} 1330 -65 0 0 0.2 0.2 {}
@@ -184,7 +184,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2180 -40 0 0 {name=l55 lab=IBIAS}
+C {devices/lab_pin.sym} 2180 -40 0 0 {name=l55 lab=ibin}
 C {devices/lab_pin.sym} 2220 -10 0 1 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 2220 -40 0 1 {name=l57 lab=VSS}
 T {Half unit} 2330 -65 0 0 0.2 0.2 {}
@@ -307,14 +307,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2680 -40 0 0 {name=l62 lab=vcmgen}
+C {devices/lab_pin.sym} 2680 -40 0 0 {name=l62 lab=VCM}
 C {devices/lab_pin.sym} 2720 -10 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 2720 -40 0 1 {name=l64 lab=VSS}
-T {0.70 V at 0.41 uA} 2830 -65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 160 0 0 {name=M22
-W=2
+T {0.70 V at 0.43 uA} 2830 -65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -440 0 0 {name=M22
+W=1
 L=0.35
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -325,12 +325,98 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 190 0 1 {name=l65 lab=vcmgen}
-C {devices/lab_pin.sym} 2680 160 0 0 {name=l66 lab=ENB}
-C {devices/lab_pin.sym} 2720 130 0 1 {name=l67 lab=VCM}
-C {devices/lab_pin.sym} 2720 160 0 1 {name=l68 lab=VCM}
-T {Holds VCM while EN is low.
-LVT for 0.7 V of drive, well at VCM} 2830 135 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -470 0 1 {name=l93 lab=IBIAS}
+C {devices/lab_pin.sym} 280 -440 0 0 {name=l94 lab=ENB}
+C {devices/lab_pin.sym} 320 -410 0 1 {name=l95 lab=ibin}
+C {devices/lab_pin.sym} 320 -440 0 1 {name=l96 lab=IBIAS}
+T {Passes the host current to the mirror while EN is high.
+LVT, so the pin sits just above the diodes} 430 -465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=M23
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l97 lab=ibin}
+C {devices/lab_pin.sym} 1180 480 0 0 {name=l98 lab=ENB}
+C {devices/lab_pin.sym} 1220 510 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 1220 480 0 1 {name=l100 lab=VSS}
+T {Parks the mirror gates at VSS} 1330 455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 160 0 0 {name=M25
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 130 0 1 {name=l101 lab=VCM}
+C {devices/lab_pin.sym} 2680 160 0 0 {name=l102 lab=ENB}
+C {devices/lab_pin.sym} 2720 190 0 1 {name=l103 lab=vcmkeep}
+C {devices/lab_pin.sym} 2720 160 0 1 {name=l104 lab=VSS}
+T {Joins M24 to M16 while EN is low} 2830 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 360 0 0 {name=M24
+W=1.25
+L=6.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 330 0 1 {name=l105 lab=vcmkeep}
+C {devices/lab_pin.sym} 2680 360 0 0 {name=l106 lab=VCM}
+C {devices/lab_pin.sym} 2720 390 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 2720 360 0 1 {name=l108 lab=VSS}
+T {Takes the host current with M16
+at M16's awake density} 2830 335 0 0 0.2 0.2 {}
+T {VCM in power-down} 2600 560 0 0 0.4 0.4 {}
+T {The host keeps IBIAS flowing while EN is low. M22 and M23 take it off the
+mirror, so every NMOS mirror output stays off, and M3 steers it into VCM,
+where M25 joins M24 to M16. The pair carries it at M16's awake current
+density, so VCM holds its awake value at every corner and the keeper draws
+no supply current.
+
+  M16 awake, 0.43 uA at tt        0.40 uA at ss_cold, 0.46 uA at ff_hot
+  W24 = W16 (IBIAS / I16 - 1)     1 um x (1 uA / 0.43 uA - 1) = 1.33 um
+  W24 drawn                       1.25 um
+  Density to VCM                  about 1 mV per percent at tt
+
+W24 is drawn narrower than calculated because the narrow M16 has the higher
+threshold, and 1.33 um left VCM 3.6 mV low at tt. The ratio I16 / IBIAS
+moves by 6 % from tt to ss_cold and to ff_hot, which leaves about 4.5 mV
+either way.
+
+A few nA from VDD into a scaled diode was the other choice, and it fails.
+Nothing sets a nA current in power-down but leakage or a self-biased cell,
+and either spreads by 10 times or more from ss_cold to ff_hot and over 1.62
+to 1.98 V. A diode at fixed size then moves by n Vt ln 10, about 80 mV at
+27 C and 90 mV at 70 C, against the 50 mV that VCM may move.
+
+A leak on VCM moves it by I / gm, 0.1 mV per nA through the pair's 9 uS.
+VCM's own leakage is of the order of pA at ff_hot (with no keeper it falls
+by 0.6 V in 1 s on a few pF), and the two n+ diffusions that the keeper adds
+on VCM (M3 and M25, 0.12 um2 and 1.42 um each) leak about 26 fA each there.
+Against the keeper's 1 uA that is a margin of 10 to the fourth or more.} 2600 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -440 0 0 {name=M17
 W=1
 L=8
@@ -451,7 +537,7 @@ T {Reference, VCM and gate-bias current} 2200 -560 0 0 0.4 0.4 {}
 N 2220 -410 2220 -240 {lab=VBP2}
 N 2220 -240 2220 -70 {lab=VBP2}
 C {devices/lab_pin.sym} 2220 -240 0 0 {name=l51 lab=VBP2}
-N 2720 -410 2720 -240 {lab=vcmgen}
-N 2720 -240 2720 -70 {lab=vcmgen}
-C {devices/lab_pin.sym} 2720 -240 0 0 {name=l58 lab=vcmgen}
+N 2720 -410 2720 -240 {lab=VCM}
+N 2720 -240 2720 -70 {lab=VCM}
+C {devices/lab_pin.sym} 2720 -240 0 0 {name=l58 lab=VCM}
 T {Power-down} 1100 200 0 0 0.4 0.4 {}
