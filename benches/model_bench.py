@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from extract import CODES, Corner, extract, model_card  # noqa: E402
 from pocna import MeasurementError, edge_frequency, nearest, read_wrdata  # noqa: E402
+from pocna.model_fit import worst_density_error  # noqa: E402
 
 LOAD = "sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47"
 ELECTRODES = """
@@ -146,6 +147,8 @@ setplot noise2
 let total = inoise_total * 1e6
 echo "model_noise_all $&total"
 noise v(outpb, outnb) vin dec 20 1 10k
+setplot noise3
+wrdata model_noise_ota.txt inoise_spectrum
 setplot noise4
 let total = inoise_total * 1e6
 echo "model_noise_ota $&total"
@@ -178,6 +181,14 @@ echo "channel_noise $&total"
     gain_db, flp, fhp = corners_of(data.scale, data.vector("gain"))
     noise = integrated_noise(log, "channel_noise")
 
+    # The OTA's share of the model against the transistors' .noise, point by
+    # point over the band, where the integral alone hides a mid-band misfit
+    model_density = read_wrdata(folder / "model_noise_ota.txt", vectors=["inoise_spectrum"])
+    channel_density = read_wrdata(folder / "channel_noise.txt", vectors=["inoise_spectrum"])
+    density_error = worst_density_error(
+        model_density.scale, np.abs(model_density.vector("inoise_spectrum")),
+        channel_density.scale, np.abs(channel_density.vector("inoise_spectrum")), 10.0, 1e4)
+
     model_gain_db, model_flp, model_fhp = model[code]
     print(f"gain_error_db = {abs(model_gain_db - gain_db):.6g}")
     results = {
@@ -187,6 +198,7 @@ echo "channel_noise $&total"
         "model_fhp_code0_hz": model[0][2], "model_fhp_code15_hz": model[15][2],
         "transistor_noise_uvrms": noise, "model_noise_uvrms": noise_ota,
         "model_noise_estimated_uvrms": noise_all,
+        "noise_density_error_pct": 100 * density_error,
     }
     results.update(figures)
     for name, value in results.items():

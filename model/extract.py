@@ -416,6 +416,7 @@ def extract(corner: Corner) -> tuple[dict, dict]:
         "c_ota_out": max(ota["c_ota_out"], 0.0), "g_cmfb": ota["gm"], "vcm": vcm,
         "v_low": ota["v_low"], "v_high": ota["v_high"],
         "sv_white": ota["noise"].white, "sv_flicker": ota["noise"].flicker,
+        "sv_exponent": ota["noise"].exponent,
         "g_pr_zero": line.zero, "g_pr_step": line.step, "v_slope": law.slope, "v_pinch": law.pinch,
         "g_pr_texp": power_exponent(pair["g0"][code], pair_other["g0"][code], corner.temp, other),
         "g_junction": pair["junction"],
@@ -427,7 +428,8 @@ def extract(corner: Corner) -> tuple[dict, dict]:
         "gm_dc_us": ota["gm"] * 1e6, "gm_ac_us": ota["gm_ac"] * 1e6, "ota_gain_db": 20 * math.log10(ota["gain0"]),
         "c_ota_out_ff": ota["c_ota_out"] * 1e15, "c_ota_out_two_loads_ff": ota["c_two_check"] * 1e15,
         "law_code": code, "code_line_error_pct": line.worst_error * 100, "pair_law_log_error": law.log_error,
-        "ota_noise_corner_hz": ota["noise"].corner_hz(), "ota_noise_fit_log_error": ota["noise"].log_error,
+        "ota_noise_corner_hz": ota["noise"].corner_hz(), "ota_noise_exponent": ota["noise"].exponent,
+        "ota_noise_fit_log_error": ota["noise"].log_error,
     }
     return parameters, figures
 

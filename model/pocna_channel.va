@@ -52,9 +52,10 @@ module pocna_channel(inp, inn, outp, outn, en, fs, vdd, vss);
     parameter real g_clamp   = 1e-3   from (0:inf);
     parameter real v_clamp   = 0.01   from (0:inf);
 
-    // Input-referred differential noise density: sv_white + sv_flicker/f
-    parameter real sv_white   = 1e-15 from [0:inf);
-    parameter real sv_flicker = 1e-12 from [0:inf);
+    // Input-referred differential noise density: sv_white + sv_flicker/f^sv_exponent
+    parameter real sv_white    = 1e-15 from [0:inf);
+    parameter real sv_flicker  = 1e-12 from [0:inf);
+    parameter real sv_exponent = 1     from [0.2:2];
 
     // ---- Pseudo-resistors and their gate bias -------------------------------
     // G0 at VCM follows the DAC code. The large-signal law is the EKV form of
@@ -168,7 +169,7 @@ module pocna_channel(inp, inn, outp, outn, en, fs, vdd, vss);
         I(outp, cm) <+ V(outp, cm) / ro;
         I(outn, cm) <+ V(outn, cm) / ro;
         I(outn, outp) <+ white_noise(pow(gm_on / 2, 2) * sv_white * ratio_t, "ota_white");
-        I(outn, outp) <+ flicker_noise(pow(gm_on / 2, 2) * sv_flicker, 1, "ota_flicker");
+        I(outn, outp) <+ flicker_noise(pow(gm_on / 2, 2) * sv_flicker, sv_exponent, "ota_flicker");
 
         // CMFB, and the output stage's swing limits
         vocm = (V(outp, cm) + V(outn, cm)) / 2;

@@ -113,28 +113,65 @@ def fit_code_line(codes, conductance) -> CodeLine:
 class NoiseFit:
     white: float
     flicker: float
+    exponent: float
     log_error: float
 
     def corner_hz(self) -> float:
-        return self.flicker / self.white
+        return (self.flicker / self.white) ** (1 / self.exponent)
+
+    def power(self, frequency):
+        return self.white + self.flicker / np.asarray(frequency, dtype=float) ** self.exponent
 
 
 def fit_noise(frequency, density) -> NoiseFit:
-    """S(f) = white + flicker / f, fitted to a voltage density in V/sqrt(Hz)."""
+    """S(f) = white + flicker / f^exponent, fitted to a voltage density in V/sqrt(Hz)."""
     frequency, density = paired_arrays("frequency", frequency, "density", density)
     if np.any(frequency <= 0) or np.any(density <= 0):
         raise MeasurementError("frequency and density must be positive")
     if frequency.size < 4:
         raise MeasurementError("at least four points are needed")
     power = density ** 2
+
+    # Start from the 1/f fit, weighted so that every point counts by its
+    # relative error, then free the exponent on the log of the power.
     design = np.column_stack([np.ones_like(frequency), 1 / frequency]) / power[:, None]
     solution, *_ = np.linalg.lstsq(design, np.ones_like(frequency), rcond=None)
-    white, flicker = (max(float(value), 0.0) for value in solution)
-    if white == 0 and flicker == 0:
-        raise MeasurementError("the noise fit gave no white and no flicker term")
-    model = white + flicker / frequency
-    error = float(np.sqrt(np.mean(np.log(model / power) ** 2)))
-    return NoiseFit(white, flicker, error)
+    floor = 1e-6 * float(np.min(power))
+    white = max(float(solution[0]), floor)
+    flicker = max(float(solution[1]), floor * float(np.min(frequency)))
+
+    def residual(log_terms):
+        log_white, log_flicker, exponent = log_terms
+        model = np.exp(log_white) + np.exp(log_flicker) / frequency ** exponent
+        return np.log(model / power)
+
+    result = least_squares(residual, [math.log(white), math.log(flicker), 1.0],
+                           bounds=([-np.inf, -np.inf, 0.2], [np.inf, np.inf, 2.0]))
+    if not result.success:
+        raise MeasurementError(f"the noise fit did not converge: {result.message}")
+    log_white, log_flicker, exponent = result.x
+    error = float(np.sqrt(np.mean(result.fun ** 2)))
+    return NoiseFit(math.exp(log_white), math.exp(log_flicker), float(exponent), error)
+
+
+def worst_density_error(frequency, density, reference_frequency, reference_density,
+                        low: float, high: float) -> float:
+    """Largest relative error of a noise density against a reference within [low, high]."""
+    frequency, density = paired_arrays("frequency", frequency, "density", density)
+    reference_frequency, reference_density = paired_arrays(
+        "reference frequency", reference_frequency, "reference density", reference_density)
+    if np.any(density <= 0) or np.any(reference_density <= 0):
+        raise MeasurementError("noise densities must be positive")
+    band = (reference_frequency >= low) & (reference_frequency <= high)
+    if np.count_nonzero(band) < 2:
+        raise MeasurementError(f"the reference has fewer than two points from {low:g} to {high:g} Hz")
+    if frequency.min() > low or frequency.max() < high:
+        raise MeasurementError(f"the density does not span {low:g} to {high:g} Hz")
+    order = np.argsort(frequency)
+    log_density = np.interp(np.log(reference_frequency[band]), np.log(frequency[order]),
+                            np.log(density[order]))
+    errors = np.exp(log_density) / reference_density[band] - 1
+    return float(errors[np.argmax(np.abs(errors))])
 
 
 # ---- Temperature laws ---------------------------------------------------------------

@@ -10,7 +10,7 @@ import pytest
 from pocna import MeasurementError
 from pocna.model_fit import (activation_energy, capacitance_matrix, core_capacitors, ekv,
                              fit_code_line, fit_noise, fit_pair_law, pair_current, power_exponent,
-                             spice_value)
+                             spice_value, worst_density_error)
 from pocna.neural import neural_signal
 
 
@@ -84,9 +84,21 @@ def test_noise_fit_known_answer():
     frequency = np.geomspace(1, 1e4, 41)
     density = np.sqrt(4e-16 + 3e-13 / frequency)
     fit = fit_noise(frequency, density)
-    assert fit.white == pytest.approx(4e-16, rel=1e-6)
-    assert fit.flicker == pytest.approx(3e-13, rel=1e-6)
-    assert fit.corner_hz() == pytest.approx(750, rel=1e-6)
+    assert fit.white == pytest.approx(4e-16, rel=1e-4)
+    assert fit.flicker == pytest.approx(3e-13, rel=1e-4)
+    assert fit.exponent == pytest.approx(1.0, abs=1e-4)
+    assert fit.corner_hz() == pytest.approx(750, rel=1e-3)
+
+
+def test_noise_fit_finds_the_flicker_exponent():
+    # A slope of 0.88, as the OTA shows, which a 1/f fit misses mid-band by 10 %
+    frequency = np.geomspace(1, 1e4, 41)
+    power = 1.7e-16 + 1.9e-13 / frequency ** 0.88
+    fit = fit_noise(frequency[::-1], np.sqrt(power[::-1]))
+    assert fit.exponent == pytest.approx(0.88, abs=1e-3)
+    assert fit.white == pytest.approx(1.7e-16, rel=1e-3)
+    assert fit.power(300.0) == pytest.approx(1.7e-16 + 1.9e-13 / 300 ** 0.88, rel=1e-4)
+    assert fit.log_error < 1e-4
 
 
 def test_noise_fit_refuses_bad_input():
@@ -97,6 +109,31 @@ def test_noise_fit_refuses_bad_input():
         fit_noise(frequency[:3], np.ones(3))
     with pytest.raises(MeasurementError):
         fit_noise(frequency, np.full(11, np.nan))
+
+
+def test_density_error_signed_worst_in_both_orders():
+    frequency = np.geomspace(1, 1e5, 51)
+    reference = np.sqrt(1e-16 + 1e-13 / frequency)
+    model = reference * np.where((frequency > 200) & (frequency < 400), 0.9, 1.0)
+    model = model * np.where(frequency > 5e4, 2.0, 1.0)
+    # the factor of 2 lies outside the band, the 10 % dip inside it
+    assert worst_density_error(frequency, model, frequency, reference, 10, 1e4) == pytest.approx(-0.1)
+    assert worst_density_error(frequency[::-1], model[::-1], frequency, reference,
+                               10, 1e4) == pytest.approx(-0.1)
+    assert worst_density_error(frequency, reference, frequency, model, 10, 1e4) == pytest.approx(1 / 0.9 - 1)
+
+
+def test_density_error_refuses_bad_input():
+    frequency = np.geomspace(1, 1e4, 21)
+    density = np.ones(21)
+    with pytest.raises(MeasurementError):
+        worst_density_error(frequency[8:], density[8:], frequency, density, 10, 1e4)
+    with pytest.raises(MeasurementError):
+        worst_density_error(frequency, -density, frequency, density, 10, 1e4)
+    with pytest.raises(MeasurementError):
+        worst_density_error(frequency, density, frequency, np.full(21, np.nan), 10, 1e4)
+    with pytest.raises(MeasurementError):
+        worst_density_error(frequency, density, frequency, density, 2e4, 3e4)
 
 
 # ---- Temperature laws ----
