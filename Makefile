@@ -104,6 +104,9 @@ tt: build
 	signoff sim signoff/pocna.toml wake --corner tt --samples 0
 
 # ---- Recorded runs outside CI ------------------------------------------------
+# Each record names the commit it ran on, marked when the tree had changes
+COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/runs' || echo ' with uncommitted changes')
+
 # R7 of the design review: the wake bench with the sine started at release
 # (a zero crossing at release, not at the fast-settle edge). The baseline row
 # is expected to miss here; the record keeps the figures whatever they are.
@@ -111,7 +114,7 @@ tt: build
 wake-release: build
 	@mkdir -p doc/runs
 	{ echo "# make wake-release: signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8"; \
-	  echo "# run on $$(date -u +%Y-%m-%d), schematic"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), schematic"; \
 	  signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8 2>&1; \
 	  echo "# exit status $$?"; } > doc/runs/wake-release.txt
 	@cat doc/runs/wake-release.txt
@@ -121,7 +124,7 @@ wake-release: build
 replica: build
 	@mkdir -p doc/runs
 	{ echo "# make replica: benches/replica.sp through signoff sim at tt, ss_cold and ff_hot"; \
-	  echo "# run on $$(date -u +%Y-%m-%d), schematic"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), schematic"; \
 	  for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/pocna.toml replica --corner $$corner --samples 0 2>&1; \
 	    echo "# $$corner: exit status $$?"; \
@@ -139,7 +142,7 @@ RECORD_FIGURES = for log in $$(find $(1) -name post.log | sort); do \
 settling: build
 	@mkdir -p doc/runs
 	{ echo "# make settling: benches/settling.sp through signoff sim at tt, ss_cold and ff_hot"; \
-	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), extracted core, schematic bias blocks"; \
 	  for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/pocna.toml settling --corner $$corner --samples 0 \
 	      --out build/signoff/settling/$$corner > build/signoff/settling-$$corner.log 2>&1; \
@@ -164,7 +167,7 @@ duty-cycle: build
 	    --out $(DUTY_DIR)/$$name > $(DUTY_DIR)/$$name.log 2>&1; \
 	  echo $$? > $(DUTY_DIR)/$$name.status' sh RUN
 	{ echo "# make duty-cycle: benches/duty.sp through signoff sim, 25 cycles of 2 ms asleep, CORNER:AWAKE_MS for each of $(DUTY_RUNS)"; \
-	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks, sequencer in Icarus through d_cosim"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), extracted core, schematic bias blocks, sequencer in Icarus through d_cosim"; \
 	  for run in $(DUTY_RUNS); do name=$$(echo $$run | tr : -); \
 	    $(call RECORD_FIGURES,$(DUTY_DIR)/$$name); \
 	    echo "# $$name: exit status $$(cat $(DUTY_DIR)/$$name.status 2>/dev/null || echo missing)"; \
@@ -177,7 +180,7 @@ NOISE_TEMPERATURES := 27 37 50 70
 noise-temperature: build
 	@mkdir -p doc/runs
 	{ echo "# make noise-temperature: signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=T"; \
-	  echo "# run on $$(date -u +%Y-%m-%d), extracted core, schematic bias blocks"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), extracted core, schematic bias blocks"; \
 	  for temp in $(NOISE_TEMPERATURES); do \
 	    signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=$$temp \
 	      --out build/signoff/noise-temperature/$$temp > build/signoff/noise-temperature-$$temp.log 2>&1; \
@@ -195,7 +198,7 @@ noise-temperature: build
 record: build
 	@mkdir -p doc/runs
 	{ echo "# make record: benches/record_bench.py through signoff sim at tt"; \
-	  echo "# run on $$(date -u +%Y-%m-%d), model from block runs; transistors with the extracted core and schematic bias blocks"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), model from block runs; transistors with the extracted core and schematic bias blocks"; \
 	  signoff sim signoff/pocna.toml record --corner tt --samples 0 --out build/signoff/record \
 	    > build/signoff/record.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ = ' build/signoff/record/spec/record/tt/command.log; \
@@ -211,7 +214,7 @@ CROSSINGS := ss_high_cold ff_low_hot ss_cold_rc_low ff_hot_rc_high
 crossings: build
 	@mkdir -p doc/runs
 	{ echo "# make crossings: signoff sim signoff/crossings/crossings.toml ac supply loop startup --corner CROSSING --samples 0 -j 2 --out build/signoff/crossings/CROSSING, for each of $(CROSSINGS)"; \
-	  echo "# run on $$(date -u +%Y-%m-%d)"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT)"; \
 	  echo "# pocna_core is the extracted drawn core, pocna_bias and pocna_gatebias are schematic, and the loop bench builds the loop from the core's leaf schematics"; \
 	  for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings/crossings.toml ac supply loop startup --corner $$corner \
