@@ -65,6 +65,13 @@ cen    e1n   inn   1n
 rdcp   inp   0     1e12
 rdcn   inn   0     1e12
 
+*---- Time step --------------------------------------------------------------
+* Edges every 50 ns from EN's rise to just past the fast-settle edge, so that
+* a ringing of the loop through the closed switches is resolved, not aliased
+* by the 1 us maximum step.
+vgrid  grid  0     pulse(0 1 115u 10n 10n 40n 100n 900)
+rgrid  grid  0     1meg
+
 *---- Device under test --------------------------------------------------------
 xdut   vdd 0 inp inn outp outn ibias en fs trim0 trim1 trim2 trim3  pocna_channel
 

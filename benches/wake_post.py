@@ -146,6 +146,14 @@ try:
 except MeasurementError as error:
     sys.exit(f"error: {error}")
 
+# Differential ripple over the last 20 us of the hold, where the switches
+# close the loop around the OTA with a feedback factor near 1
+fs_fall = first_crossing(time, data.vector("fs"), logic_high / 2, False)
+hold_tail = (time >= fs_fall - 20e-6) & (time < fs_fall - 0.5e-6)
+if np.count_nonzero(hold_tail) < 100:
+    sys.exit("error: fewer than 100 points in the last 20 us of the hold, so its ripple is not resolved")
+hold_ripple = float(np.ptp(output[hold_tail]))
+
 # The baseline is checked at both ends of the window, so a drift counts too.
 half_span = (WINDOW[1] - WINDOW[0]) / 2
 ends = (tone.offset - tone.drift * half_span, tone.offset + tone.drift * half_span)
@@ -160,5 +168,6 @@ report("offset_gain", abs(log_values(folder, "wake_op_vod_step", "awake.log")[No
                           - vod_operating_point) / 1e-3)
 report("baseline_drift_mv", 1e3 * tone.drift * 2 * half_span)
 report("en_rise_us", 1e6 * (first_crossing(time, data.vector("en"), logic_high / 2, True) - RELEASE))
-report("fs_fall_us", 1e6 * (first_crossing(time, data.vector("fs"), logic_high / 2, False) - RELEASE))
+report("fs_fall_us", 1e6 * (fs_fall - RELEASE))
+report("hold_ripple_mv", 1e3 * hold_ripple)
 report("ready_rise_us", 1e6 * (first_crossing(time, data.vector("ready"), logic_high / 2, True) - RELEASE))
