@@ -60,7 +60,51 @@ Block runs are ``benches/blocks/amp_tt.sp`` at tt unless a corner is named.
   crossing, with a test on such a loop gain.
 * **Output slew in the plan.** The plan's slew requirement for the output
   branch (R5) is 3.6 nA for 8 mVpp at 1 kHz into 2.5 pF, not 3.6 uA: the
-  1000-fold slip is noted in the review table. The 4 uA branches stand.
+  1000-fold slip is noted in the review table. The output branches were
+  later cut from 4 uA to 1 uA, so that the tail takes 18 of the 20 uA.
+
+The OTA variants below were run with the trim bench at ff_hot and the loop
+bench at ss_cold on the schematic core, in scratch configurations that were
+not kept. Each figure is .noise alone (OTA and electrodes), against 5.00 uV
+for the first build's OTA.
+
+* **Longer input devices read noisier.** Doubling the pair's length to
+  0.9 um for less flicker gave 4.95 uV against 4.50 uV at 0.45 um, and
+  1000/0.6 gave 4.67 uV, because the larger gate adds to the
+  (C1 + C2 + Cin)/C1 gain of the OTA's noise more than the flicker falls.
+  900/0.45 gave 4.45 uV, 1200/0.45 4.51 uV and 900/0.35 4.44 uV with
+  0.2 dB less gain. Fix: W = 900, L = 0.45.
+* **Narrow sink fingers moved the output common mode.** Sinks of 100/20 in
+  5 um fingers put X 32 mV below OUT, and fHP at the chosen code rose from
+  1.0 to 1.2 Hz, because the CMFB diode's 7 um finger no longer copied the
+  sink. Longer sinks of 140/20 with the diode at L = 20 kept the balance
+  and cut 0.45 uV^2, but the common-mode phase margin fell to 44.4 degrees.
+  Fix: the sinks stay at 140/14.
+* **More sink degeneration lost the common-mode loop.** Doubling R1 and R2
+  and lifting VBNC by one more triode device cut .noise to 4.28 uV, but X
+  sat 60 mV from OUT because the CMFB diode's resistor no longer matched.
+  With that resistor doubled too, the common-mode loop gain had its phase
+  rise to +230 degrees at the crossing, a right-half-plane pole pair. The
+  same happened with 1.4 times the CMFB capacitors. Fix: none of these were
+  kept.
+* **Shorter output branches cost common-mode margin.** Output branches of
+  2 uA and 1 uA gave a common-mode phase margin of 53.7 and 51.3 degrees at
+  ss_cold. NMOS cascodes of 80/10 for their flicker took .noise at ff_hot
+  from 4.48 to 4.43 uV and the margin to 49.1 degrees, 40/10 to 45.4
+  degrees. Fix: 1 uA branches and 80/10 cascodes.
+* **The loop through the closed switches rang.** With the new OTA and the
+  thick-oxide switches, the wake bench at ss_cold read a baseline of
+  23.3 mV against 0.09 mV before. A run with a 50 ns maximum step showed a
+  differential oscillation of 170 mVpp at about 0.8 MHz through the whole
+  hold, which the bench's 1 us step had aliased. Cause: closed switches put
+  the OTA in a loop of feedback factor near 1 behind the switch's R_on and
+  the 3.3 pF on X (280 kOhm at ss_cold, a pole near 0.17 MHz), and the
+  loop crossed over near 1.5 MHz with the fold node's pole lower than
+  before. The same wake run with the first build's OTA read 0.009 mV. Fix:
+  pocna_fsgate shorts the outputs through about 3 kOhm while the switches
+  are closed, which takes the differential loop gain to about 0.3. The wake
+  bench now forces 50 ns steps from EN's rise to the fast-settle edge and
+  prints hold_ripple_mv; the baseline at ss_cold is 0.06 mV.
 
 Pseudo-resistors and gate bias (pocna_pseudores, pocna_gatebias)
 ----------------------------------------------------------------
@@ -210,6 +254,13 @@ Benches
   straight fingers in the VCM well, because its enclosed drain could not
   be drawn, and that change alone took the error after 25 cycles of 2 ms
   asleep and 2 ms awake at ff_hot from +27.5 mV to -1.5 mV.
+
+* **The thick switch's X junction is not 15 fS.** The thick-oxide switch
+  sharing A's contacted diffusion leaves X with 0.56 um of field edge and
+  the shared 0.12 um2 of area, 8.1 fS from each of MA and MS at ff_hot, and
+  a quarter of M's 15.5 fS, 20.2 fS in all against the 15 fS of the noise
+  budget (trim bench, ff_hot, schematic). No smaller legal geometry exists,
+  so the OTA's share carries the difference.
 
 Drawn core (layout/)
 --------------------
