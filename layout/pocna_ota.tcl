@@ -26,8 +26,8 @@ set dT   [mkdev sky130_fd_pr__pfet_01v8     {w 5 l 8 nf 2}]                ;# XM
 set dTD  [mkdev sky130_fd_pr__pfet_01v8     {w 5 l 8 nf 1}]                ;# source dummy
 set dPC  [mkdev sky130_fd_pr__pfet_01v8     {w 10 l 1 nf 2}]               ;# XM6/7 units
 set dPCD [mkdev sky130_fd_pr__pfet_01v8     {w 10 l 1 nf 1}]               ;# cascode dummy
-set dNC  [mkdev sky130_fd_pr__nfet_01v8     {w 5 l 10 nf 2}]               ;# XM8/9 units
-set dNCD [mkdev sky130_fd_pr__nfet_01v8     {w 5 l 10 nf 1}]               ;# cascode dummy
+set dNC  [mkdev sky130_fd_pr__nfet_01v8     {w 5 l 5 nf 2}]                ;# XM8/9 units
+set dNCD [mkdev sky130_fd_pr__nfet_01v8     {w 5 l 5 nf 1}]                ;# cascode dummy
 set dS   [mkdev sky130_fd_pr__nfet_01v8     {w 7 l 14 nf 1}]               ;# XM10/11 units and dummies
 
 # The pair's source and drain contacts cover the middle 20 % of each finger,

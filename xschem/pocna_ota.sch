@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1880 -120 0 0 {name=l47 lab=VBPC}
 C {devices/lab_pin.sym} 1920 -120 0 1 {name=l48 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 40 0 0 {name=M8
 W=80
-L=10
+L=5
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -176,11 +176,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 40 0 0 {name=l33 lab=VBNC}
 C {devices/lab_pin.sym} 1320 40 0 1 {name=l34 lab=VSS}
-T {800 um2, because at 1 uA its flicker reaches
-the output through the fold node} 1430 15 0 0 0.2 0.2 {}
+T {Twice the width at 1 uA for its flicker, which reaches
+the output through the fold node. L = 10 cost 6 degrees
+of common-mode margin} 1430 15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 40 0 0 {name=M9
 W=80
-L=10
+L=5
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
