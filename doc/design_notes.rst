@@ -275,6 +275,14 @@ Drawn core (layout/)
   145.5 um within the same core outline. Netgen drops the dummies because
   all their terminals are on one net, as it does the pair's and the CMFB's,
   so the schematics carry none.
+* **Core wired to old OTA trunks.** Shorter NMOS cascodes (L = 5) moved the
+  OTA's trunks 1.04 um inwards and narrowed the cell, while the core script
+  kept the old positions. The OUTN stub landed on the VCMFB trunk, the
+  outputs were left open and the OTA's VDD ring lost its rail, so the
+  extracted trim bench at ff_hot found VPR at VCM and X at 0.05 V. LVS
+  flagged it, but behind the pseudo-resistor's own mismatch. Fix: the core
+  script reads the OTA's height, width, trunks and inputs from the cell's
+  labels and stops when a trunk is out of order.
 
 Model (pocna_channel.va, model/extract.py)
 ------------------------------------------

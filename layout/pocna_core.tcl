@@ -11,11 +11,22 @@
 # the gap above the OTA, the T pseudo-resistors beside the array. Global nets
 # run in side channels on metal4 and cross over the array on its top.
 
+# The OTA's height, trunks and input risers are read from its cell, because
+# they move whenever one of its rows changes width
+snap internal
+proc label_x {name} {
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 400.0}]
+}
+load build/layout/pocna_ota
+select top cell
+set ota_height     [expr {[lindex [box values] 3] / 200.0}]
+set ota_width      [expr {[lindex [box values] 2] / 200.0}]
+
 set cmfb_y         6.0
 set cmfb_height    171.9
 set channel        12.0
-set ota_height     219.24
-set ota_width      74.57
 set gap            16.48
 set cap_top        17.4
 set cap_bottom     -90.3
@@ -28,14 +39,24 @@ set cap_y          [expr {$ota_top + $gap + $cap_top}]
 set cap_lid        [expr {$cap_y - $cap_bottom}]
 
 # OTA trunks at its edges (first trunk, pitch), and its input risers
-set ota_trunk      56.77
+set ota_trunk      [label_x VBPC]
 set ota_pitch      1.2
 set x_vbpc         $ota_trunk
 set x_vbnc         [expr {$ota_trunk + 1 * $ota_pitch}]
 set x_ota_out      [expr {$ota_trunk + 6 * $ota_pitch}]
 set x_vcmfb        [expr {$ota_trunk + 7 * $ota_pitch}]
 set x_ota_vbp      [expr {$ota_trunk + 8 * $ota_pitch}]
-set x_ota_in       41.73
+set x_ota_in       [label_x INN]
+
+# The stubs below land on these trunks, so a trunk out of order is an error
+foreach {name x} [list VBNC $x_vbnc OUTN $x_ota_out VCMFB $x_vcmfb] {
+    if {abs([label_x $name] - $x) > 0.01} {
+        error "OTA port $name is at [label_x $name] um, not on its trunk at $x um"
+    }
+}
+if {abs([label_x VBP] + $x_ota_vbp) > 0.01} {
+    error "OTA port VBP is at [label_x VBP] um, not on its trunk at -$x_ota_vbp um"
+}
 
 # VDD side rails, outside the OTA
 set x_rail_inner   75.35
@@ -69,7 +90,6 @@ set core_top       [expr {$y_fsb_top + 0.4}]
 set x_rf           70.5
 set x_rt           77.375
 
-snap internal
 file mkdir build/layout
 cd build/layout
 
