@@ -19,65 +19,72 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+proc device {cell l nf} {
+    load $cell -force
+    box 0 0 0 0
+    sky130::sky130_fd_pr__pfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults] \
+        [list w 0.42 l $l nf $nf guard 0 botc 0]]
+    save $cell
+}
+
+snap internal
 file mkdir build/layout
 cd build/layout
 
 # Cells left from an earlier run would be loaded and drawn over
 file delete -force pocna_pr_pair.mag pocna_pr_switch.mag pocna_pseudores.mag
 
-# ---- Devices -----------------------------------------------------------------
-# The pair is one straight thick-oxide stripe of two gates. The shared middle
-# diffusion is M and stays unwired, so its only field edge is the stripe's
-# width at each end.
-load pocna_pr_pair -force
-box 0 0 0 0
-sky130::sky130_fd_pr__pfet_g5v0d10v5_draw [dict merge [sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults] \
-    {w 0.42 l 4 nf 2 guard 1 viagl 100 botc 0}]
-save pocna_pr_pair
+# ==============================================================================
+# Devices
+# ==============================================================================
+# One thick-oxide stripe, B | MB | M | MA | A | MS | B. The generator draws
+# one length per call, so the pair and the switch are two cells whose A
+# contact columns coincide, and A is a single contacted diffusion 0.29 um long
+# between MA's and MS's gates. M is contacted but stays unwired.
+device pocna_pr_pair   4   2
+device pocna_pr_switch 0.5 1
 
-# The switch is LVT, because a thick gate sees only VCM of drive. A sits
-# between its two fingers, so A has 0.58 um of field edge.
-load pocna_pr_switch -force
-box 0 0 0 0
-sky130::sky130_fd_pr__pfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults] \
-    {w 0.42 l 0.35 nf 2 guard 1 viagr 100 botc 0}]
-save pocna_pr_switch
-
-# ---- Placement ---------------------------------------------------------------
-# getcell puts a cell's fixed bounding box at the box, so each box below is
-# the device's centre less half its bounding box.
+# The switch's contacts sit 0.395 um either side of its centre, so a centre
+# at -4.685 puts its right column on the pair's A column at -4.29.
 load pocna_pseudores -force
-box values -4.96um -1.045um -4.96um -1.045um
-getcell pocna_pr_pair
-box values -10.21um -0.865um -10.21um -0.865um
-getcell pocna_pr_switch
+foreach {cell x} {pocna_pr_pair 0 pocna_pr_switch -4.685} {
+    set x [expr {int(round($x * 200))}]
+    box values $x 0 $x 0
+    getcell $cell child 0 0 parent $x 0
+}
 
-# ---- Gates -------------------------------------------------------------------
+# ==============================================================================
+# Well and tap
+# ==============================================================================
+rect nwell          -7.2   -1.45    4.77   0.53
+rect mvnsubdiff     -6.84  -1.075  -5.91  -0.785
+rect mvnsubdiffcont -6.46  -1.015  -6.29  -0.845
+rect locali         -6.54  -1.015  -6.21  -0.845
+rect viali          -6.46  -1.015  -6.29  -0.845
+rect metal1         -6.52  -1.075  -6.23  -0.785
+rect metal1         -7.905 -1.0    -4.845 -0.86
+
+# ==============================================================================
+# Wiring
+# ==============================================================================
+# Gates on metal1, VPR across the pair and FSB out to the switch port
 rect metal1 -4.125 0.235  4.125 0.465
-rect metal1 -9.475 0.235 -8.525 0.465
+rect metal1 -9.475 0.235 -4.455 0.465
 
-# ---- A: switch drain to the pair's A end, on metal1 below the devices --------
-# Gates are contacted at the top only, so A leaves both devices downwards and
-# stays on another layer and side than B.
-rect metal1 -9.115 -2.2  -8.885 -0.3
-rect metal1 -9.115 -2.2  -4.175 -1.97
+# A leaves its contact downwards and runs below the stripe, away from B
 rect metal1 -4.405 -2.2  -4.175 -0.3
+rect metal1 -9.115 -2.2  -4.175 -1.97
 
-# ---- B: switch sources to the pair's B end, above the devices ----------------
-via1 -9.64 -0.18
-via1 -8.36 -0.18
+# B joins the two stripe ends on metal2 above the devices
+via1 -5.08 -0.18
 via1  4.29 -0.18
-rect metal2 -9.71 -0.18 -9.57  2.2
-rect metal2 -8.43 -0.18 -8.29  2.2
-rect metal2 -9.71  2.06  4.36  2.2
+rect metal2 -5.15 -0.18 -5.01  2.2
+rect metal2 -5.15  2.06  4.36  2.2
 rect metal2  4.22 -0.18  4.36  2.2
 
-# ---- Well taps to VW ---------------------------------------------------------
-rect metal1 -7.905 -1.0 -4.845 -0.86
-rect metal1 -7.905 -1.0 -7.675  0.63
-rect metal1 -5.075 -1.0 -4.845  0.63
-
-# ---- Ports -------------------------------------------------------------------
+# ==============================================================================
+# Ports
+# ==============================================================================
 pin A   metal1 -9.115 -2.2 -8.885 -1.97
 pin B   metal2  4.22  2.06  4.36  2.2
 pin VPR metal1 -1.0   0.235 1.0   0.465

@@ -16,14 +16,14 @@ T {Drawn geometry, straight gates only (W, L and junctions as drawn)
 MB, MA, MS  one straight thick-oxide stripe: B contact, MB, M uncontacted,
             MA, A contact shared by MA and MS, MS, B contact
 On the shared A diffusion (0.42 x 0.29 um) each device gets half the
-area and pd = W + 0.28 um, so X has 0.56 um of field edge in all} 200 -440 0 0 0.25 0.25 {}
+area and pd = W + 0.29 um, so X has 0.58 um of field edge in all} 200 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MA
 W=0.42
 L=4
 nf=1
 mult=1
 ad=0.0609
-pd=0.70
+pd=0.71
 as=0.0609
 ps=0.71
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -62,7 +62,7 @@ L=0.5
 nf=1
 mult=1
 ad=0.0609
-pd=0.70
+pd=0.71
 as=0.1218
 ps=1.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
