@@ -105,6 +105,18 @@ for the first build's OTA.
   are closed, which takes the differential loop gain to about 0.3. The wake
   bench now forces 50 ns steps from EN's rise to the fast-settle edge and
   prints hold_ripple_mv; the baseline at ss_cold is 0.06 mV.
+* **The output short stored no offset.** With the outputs shorted, X and OUT
+  sat at one voltage at the fast-settle edge, so the OTA's offset was never
+  stored on C1 and came out 115 times larger after release. A 1 mV offset
+  at the OTA's input gave a baseline of 133 mV at tt, and the wake bench over
+  6 mismatch samples read up to 191 mV at tt and 112 mV at ss_cold (design
+  review, section 5). Fix: the short is removed. With the 80/5 cascodes the
+  loop through the closed switches is damped: on the extracted core at
+  ss_cold a 50 mV step on X rings at 13 mV 20 us after EN rises and falls
+  with a time constant of about 6 us, so a hold of 80 us leaves 25 uV, and
+  the 1 mV offset now gives a baseline of 0.98 mV (scratch decks of one
+  channel in ngspice, not committed). A hold of 40 us at ss_cold still
+  leaves 5.1 mV.
 
 Pseudo-resistors and gate bias (pocna_pseudores, pocna_gatebias)
 ----------------------------------------------------------------

@@ -146,7 +146,7 @@ vdd    vdd  0  {{vdd}}
 vfs    fs   0  {{vdd}}
 ven    en   0  pwl(0 0 2u 0 2.01u {{vdd}})
 vw     w    0  {vcm:.9g}
-xdrive vdd 0 fs en fsb w w  pocna_fsgate
+xdrive vdd 0 fs en fsb  pocna_fsgate
 xload1 w w w fsb w  pocna_pseudores
 xload2 w w w fsb w  pocna_pseudores
 xload3 w w w fsb w  pocna_pseudores

@@ -19,7 +19,7 @@ xfin   FSI  FSN  VSS VSS  sky130_fd_pr__nfet_01v8 l=0.5 w=0.5 ad=0.145 as=0.145 
 *---- Fast-settle switch gate --------------------------------------------------
 * FSB is high with the switches open and is kicked below VSS while FS and EN
 * are both high, so in power-down the switches stay open.
-xfsg   VDD VSS FS EN FSB OUTP OUTN                           pocna_fsgate
+xfsg   VDD VSS FS EN FSB                                     pocna_fsgate
 
 *---- Bias and gate bias -------------------------------------------------------
 xbias  VDD VSS IBIAS ENI ENB VCM VBP VBPC VBNC IGB            pocna_bias

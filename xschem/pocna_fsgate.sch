@@ -12,8 +12,6 @@ C {devices/iopin.sym} 0 -415 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 0 -390 0 0 {name=p3 lab=FS}
 C {devices/iopin.sym} 0 -365 0 0 {name=p4 lab=EN}
 C {devices/iopin.sym} 0 -340 0 0 {name=p5 lab=FSB}
-C {devices/iopin.sym} 0 -315 0 0 {name=p6 lab=OUTP}
-C {devices/iopin.sym} 0 -290 0 0 {name=p7 lab=OUTN}
 T {FSB is the gate of the four thick-oxide switches. It sits at VDD (open) unless FS
 and EN are both high, and is then kicked below VSS by CK. Every diffusion on FSB
 is p+ in an n-well at VDD, and every gate on it is thick oxide, because FSB goes
@@ -353,45 +351,3 @@ Droop: MPU and MPD are off with VSG = 0 and leak under 1 pA at ff_hot,
 1 pA x 630 us / 0.9 pF = 0.7 mV over the longest hold.} 1900 1000 0 0 0.3 0.3 {}
 T {Opening: PLATE rises with CLOSE, so FSB is kicked back up
 to about VCM while MPU takes it to VDD} 1900 800 0 0 0.25 0.25 {}
-T {Output short} 2860 -130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=MSN
-W=2
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 -30 0 1 {name=l80 lab=OUTP}
-C {devices/lab_pin.sym} 2880 0 0 0 {name=l81 lab=CLOSE}
-C {devices/lab_pin.sym} 2920 30 0 1 {name=l82 lab=OUTN}
-C {devices/lab_pin.sym} 2920 0 0 1 {name=l83 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 200 0 0 {name=MSP
-W=4
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 230 0 1 {name=l84 lab=OUTN}
-C {devices/lab_pin.sym} 2880 200 0 0 {name=l85 lab=CLOSEB}
-C {devices/lab_pin.sym} 2920 170 0 1 {name=l86 lab=OUTP}
-C {devices/lab_pin.sym} 2920 200 0 1 {name=l87 lab=VDD}
-T {Shorts the outputs while the switches are closed. Through the
-switches the OTA sees a feedback factor near 1 behind R_on x 3.3 pF
-(280 kOhm at ss_cold), and without the short its differential loop
-rings at about 0.8 MHz through the hold. About 3 kOhm across the
-outputs takes the differential loop gain to gm1 x 1.5 kOhm = 0.3} 3040 -40 0 0 0.25 0.25 {}

@@ -21,7 +21,7 @@ vcm   vcm  0  {vcm}
 vpr   vpr  0  {vcm - 0.1}
 
 * ---- Device under test ---------------------------------------------------------
-xdut  vdd 0 fs en fsb vcm vcm  pocna_fsgate
+xdut  vdd 0 fs en fsb  pocna_fsgate
 
 * ---- Four pseudo-resistors on FSB ----------------------------------------------
 * X floats on the 3.2 pF it sees in the channel and starts at 0, so it shows
