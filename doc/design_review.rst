@@ -12,8 +12,10 @@ design (or the reason for none) and the bench or run that shows it. Findings
 R1 to R15 come from the first two rounds. S1 and S2 come from a later reading
 of the plan and the specification, in which nothing was simulated. The rows
 L1 to L11 come from the review of the first build and of the revised plan
-(section 3), and the rows H1 to H9 from the review of the power-down hold
-and of the thick-oxide pseudo-resistor (section 4). Where a figure was read
+(section 3), the rows H1 to H9 from the review of the power-down hold
+and of the thick-oxide pseudo-resistor (section 4), N1 to N6 from the review
+of the complete build (section 5), and W1 to W5 from the review of the
+fast-settle switch scheme and the VCM keeper (section 6). Where a figure was read
 again on the drawn core, the Covered by column gives the later run.
 
 2 Findings
@@ -41,8 +43,8 @@ The findings are listed in the table below.
        because the LVT device conducts 8 pS at zero VSG).
      - trim bench at tt, ss_cold and ff_hot, fhp_code{0,15}_hz and
        x_junction_current_fa. On the extracted core at ff_hot (trim bench,
-       2026-12-24): fHP 0.16 to 2.52 Hz from code 0 to 15, junction current
-       into X 0.066 fA
+       2026-12-25): fHP 0.17 to 2.41 Hz from code 0 to 15, junction current
+       into X 0.016 fA
    * - R2
      - The feedback pseudo-resistor's noise refers to the input as
        4kT/(R (2 pi f C1)^2), 4.5 uV differential from 1 Hz at 27 C, seven times
@@ -64,10 +66,11 @@ The findings are listed in the table below.
      - The trim post adds 4kT G0 of every junction on X from the operating point
        and prints it as noise_junction_uvrms beside noise_uvrms
      - trim bench at all three corners, noise_junction_uvrms. On the
-       extracted core (trim bench, 2026-12-24): 0.55 uV at tt, 0.09 uV at
-       ss_cold and 6.04 uV at ff_hot, from 201 fS of junction on X, which
-       is why the noise row misses at ff_hot (L6). The enclosed islands of
-       the first schematic gave 0.02 uV, but cannot be drawn
+       extracted core (trim bench, 2026-12-25): 0.14 uV at tt, 0.03 uV at
+       ss_cold and 1.85 uV at ff_hot, from 18.9 fS of thick-oxide p+ on X
+       (N2). The LVT switch before it gave 6.04 uV at ff_hot from 201 fS.
+       The enclosed islands of the first schematic gave 0.02 uV, but cannot
+       be drawn
    * - R4
      - The NMOS folded sinks' flicker noise was left out. At 40 um2 each they add
        9.8 uV at ff_hot.
@@ -165,13 +168,12 @@ The findings are listed in the table below.
        output drifts through the wake fit window.
      - Likely blocks wake_baseline_mismatch at ff_hot
      - X was first enclosed by its gate as well. That geometry cannot be
-       drawn (L6). X is now the contacted diffusion between the fast-settle
-       switch's two LVT fingers, joined in metal to the thick pair's end
-     - wake bench on the extracted core, offset_gain: 0.95 at tt, 0.93 at
-       ss_cold and 3.08 at ff_hot, where the junction on X (201 fS) stands
-       against the pair. wake_baseline_mismatch is at most 2.40 mV against
-       10 mV over six samples at tt (signoff run of signoff/pocna.toml in
-       CI, 2026-12-24). Mismatch samples at ff_hot are not run.
+       drawn (L6). X is now the one contacted diffusion that the thick
+       pair's end shares with the thick fast-settle switch (N2)
+     - wake bench on the extracted core (``signoff sim``, 2026-12-25),
+       offset_gain: 0.94 at tt and at ss_cold. wake_baseline_mismatch is at
+       most 1.22 mV against 10 mV over six samples at tt. Mismatch samples
+       at ff_hot are not run.
    * - R15
      - With realistic replica currents VPR settles slowly whatever its
        power-down state, and a VPR parked low leaves fHP near 490 Hz in the
@@ -198,8 +200,8 @@ The findings are listed in the table below.
      - When the core is drawn, its configuration carries the noise, bandwidth
        and mismatch-gain rows, run on the channel with the extracted core
      - signoff/pocna_core.toml: core_gain_mismatch, core_bandwidth and
-       core_noise on the channel with the extracted core. The noise misses
-       at ff_hot (9.37 uV against 7) for the cause given under L6
+       core_noise on the channel with the extracted core. core_noise is
+       6.86 uV at ff_hot (trim bench, 2026-12-25)
 
 3 Review of the first build and of the revised plan
 ===================================================
@@ -237,9 +239,8 @@ finding with the fix taken and the run that shows it.
      - The rows noise, noise_typical and core_noise judge
        noise_estimated_uvrms, .noise with both terms added from the
        operating point
-     - trim bench on the extracted core: 6.30 uV at tt, 5.72 uV at
-       ss_cold and 9.37 uV at ff_hot, which misses (L6) (signoff run of
-       signoff/pocna.toml in CI, 2026-12-24)
+     - trim bench on the extracted core: 5.78 uV at tt, 5.43 uV at
+       ss_cold and 6.86 uV at ff_hot (``signoff sim``, 2026-12-25)
    * - L3
      - The DAC sink's drain junction drew 52 fA from VPR at ff_hot, 30 % of
        the DAC current at code 0.
@@ -275,15 +276,13 @@ finding with the fix taken and the run that shows it.
      - Major, noise row at ff_hot out of reach by analysis
      - Pseudo-resistor pair in thick oxide (pfet_g5v0d10v5, 0.42/4, one
        straight stripe, M unwired between the gates), the replica of the
-       same unit, and a two-finger LVT fast-settle switch with X between
-       its fingers
-     - core_noise and noise at every corner: 9.37 uV at ff_hot against 7
-       (extracted core, signoff run of signoff/pocna_core.toml in CI,
-       2026-12-24), from 201 fS on X.
-       Three switch variants in doc/runs/noise-attempts.txt (best 7.54 uV
-       with a thick switch that cannot settle X).
-       ``make noise-temperature``: the limit holds up to about 50 C.
-       Listed in signoff/pending
+       same unit, and first a two-finger LVT fast-settle switch with X
+       between its fingers, since N2 a thick one in the same stripe
+     - core_noise and noise at every corner: 6.86 uV at ff_hot (trim bench
+       on the extracted core, 2026-12-25), from 18.9 fS on X. With the LVT
+       switch it was 9.37 uV (CI, 2026-12-24); the switch variants of that
+       time are in doc/runs/noise-attempts.txt. ``make
+       noise-temperature``: 6.67 uV at tt process and 70 C
    * - L7
      - With VPR and VCM held behind switches, the diode-connected replica and
        the DAC's cascode still passed current between them, about 50 mV of
@@ -299,18 +298,20 @@ finding with the fix taken and the run that shows it.
      - Major, blocks fhp_trimmed at ff_hot
      - The replica is 128 of the thick-oxide pseudo-resistor unit with its
        drawn ad and pd
-     - trim bench at ff_hot on the extracted core: fHP 0.16 to 2.52 Hz from
-       code 0 to 15 and 1.05 Hz at the chosen code 6; the 128 drains leak
+     - trim bench at ff_hot on the extracted core: fHP 0.17 to 2.41 Hz from
+       code 0 to 15 and 1.00 Hz at the chosen code 6 (2026-12-25); the 128
+       drains leak
        35 fA (doc/runs/vpr-leakage-attempts.txt)
    * - L9
      - Devices of other kinds cannot share X's diffusion, and a wide switch
        puts its X and OUT contacts side by side.
      - Coupling and wake baseline at risk
-     - X is the middle diffusion of the LVT switch, joined in metal1 to the
-       end of the thick stripe. OUT leaves the switch on metal2 on the far
-       side
+     - X was first the middle diffusion of the LVT switch, joined in metal1
+       to the end of the thick stripe. Since N2, X is the contacted
+       diffusion that MA and the thick switch MS share in one stripe, and
+       OUT leaves at the stripe's far end on metal2
      - DRC and LVS of pocna_core (signoff/pocna_core.toml); extraction:
-       C(XP, OUTN) = 0.122 fF, and 201 fS on X at ff_hot in the noise
+       C(XP, OUTN) = 0.046 fF, and 18.9 fS on X at ff_hot in the noise
        estimate
    * - L10
      - The wake bench starts every node at 0, so the wake rows pass whatever
@@ -400,9 +401,11 @@ were not run in the review.
        0.07 V at ff_hot within 1 s, taking VPR below VSS. Within 1 s the held
        difference moves by only 0.9 % of VCM's movement.
      - Against the plan's premise of a well that does not collapse
-     - Not fixed. A keeper of a few nA on VCM in power-down would fit the
-       idd_pd limit
-     - listed as review_vcm_power_down in signoff/pending
+     - Fixed. In power-down the host's bias current flows through M3 into
+       M24, a copy of the VCM diode, so VCM is held near its awake value
+       while the host keeps IBIAS (W5)
+     - ``make settling`` (doc/runs/settling.txt): VCM through the 1 s sleep
+       and the output baseline and gain after it, at the three corners
    * - H7
      - GN is not held: it droops by 82 mV at tt and 353 mV at ff_hot in a
        1 s hold, and the DAC is back only 3 to 5 ms after release.
@@ -429,3 +432,165 @@ were not run in the review.
      - extraction of the drawn core (signoff run of signoff/pocna_core.toml
        --only pex, 2026-12-24): C(FSB, VPR) = 0.33 fF, so each FS edge steps
        VCM - VPR by about 0.14 mV by the same ratio (not simulated)
+
+5 Review of the complete build
+==============================
+
+The complete build was read by a reviewer with the CI run's logs, a trim run
+at ff_hot on the core's schematic and one-device decks. The findings N1 to
+N6 are listed below with the fix taken and the run that covers it. Unless a
+row names another run, the figures are from ``signoff sim`` of the named bench
+on the extracted core with the schematic bias, gate-bias and fast-settle gate
+blocks, on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The noise estimate at ff_hot was 9.37 uV against 7. Without any
+       junction on X it would still have been 7.16 uV, from 5.19 uV of
+       .noise and 4.94 uV of pseudo-resistor channel noise, so a better
+       switch alone could not meet the row.
+     - The headline row missed
+     - The OTA's tail takes 18 of its 20 uA and the input pair is LVT
+       900/0.45, so the sinks' and top sources' noise falls as 1/gm1^2. The
+       top sources carry 1 uA each through 830 kOhm of degeneration. The X
+       node carries only thick-oxide p+ (N2)
+     - trim bench: noise_estimated_uvrms 5.43, 5.78 and 6.86 uV at
+       ss_cold, tt and ff_hot, from .noise 3.39, 3.81 and 4.53 uV, the X
+       junction 0.03, 0.14 and 1.85 uV and the pseudo-resistor channel
+       4.23, 4.35 and 4.80 uV. ``make noise-temperature``: 6.67 uV at tt
+       process and 70 C
+   * - N2
+     - The LVT fast-settle switch's X diffusion conducts 201 fS at ff_hot. A
+       thick NMOS switch leaks 26 fA from its n+ drain at ff_hot.
+     - Design choice for N1
+     - Each switch MS is a thick-oxide pfet_g5v0d10v5 0.42/0.5 in its
+       pseudo-resistor's stripe, sharing the contacted A diffusion with MA.
+       pocna_fsgate kicks its gate FSB below VSS through an 800 fF MIM
+       capacitor while FS and EN are high. Reviewed before it was drawn
+       (section 6)
+     - trim bench at ff_hot: x_junction_conductance_fs 18.9 fS.
+       Extraction: ad 0.0609 um2 and pd 0.71 um for each device on X, and
+       no other diffusion on XP, XN, TP or TN
+   * - N3
+     - The loop bench's wire loads were typed by hand and read again after
+       every layout change.
+     - A redraw could sign off stability on a core that no longer exists
+     - benches/loop_bench.py reads each net's capacitance from the run's
+       own extraction of the core ($SIGNOFF_NETLIST) and fails on a core
+       without extracted capacitance
+     - loop bench at ff_hot: 364 and 361 fF on OUTP and OUTN, 230 fF on
+       XP, pm_cm 54.9 degrees; tests/test_wire_loads.py
+   * - N4
+     - The records were run on a core older than the one they describe.
+     - Records out of date
+     - Each record names the commit it ran on, marked when the tree had
+       changes
+     - doc/runs/noise-temperature.txt, crossings.txt, settling.txt and
+       duty-cycle.txt, each with its commit
+   * - N5
+     - The model's noise density was below the transistors' between about
+       150 Hz and 2 kHz at tt.
+     - The model could understate the noise in the spike band
+     - The OTA's noise is fitted with a free flicker exponent over the band
+     - model bench: noise_density_error_pct, the worst density error from
+       10 Hz to 10 kHz
+   * - N6
+     - NEF was not given.
+     - Incomplete datasheet
+     - The datasheet gives NEF with and without the electrodes, from the
+       sign-off run's noise and supply current
+     - datasheet, section 6
+
+6 Review of the fast-settle switch scheme and the VCM keeper
+============================================================
+
+The thick-oxide switch with its kicked gate and the VCM keeper change the
+architecture, so a reviewer who had no part in them worked seven cases
+through them on the schematics of the core and the blocks around it, at
+tt, ss_cold and ff_hot, before the pseudo-resistor cell was drawn again.
+The output short that pocna_fsgate then had was in every run of the review.
+The following cases passed.
+
+* FSB droops by 0.7 to 1.2 mV over the longest hold (63 clocks at 100 kHz,
+  630 us). At its end the switch on X conducts 11.9, 21.9 and 31.6 uS at
+  ss_cold, tt and ff_hot (7.95 uS at ss_cold with the core's 71 fF of wire
+  on FSB), and a 50 mV differential start on X is left at about 1 uV.
+* At the fast-settle edge MS puts 0.33 to 0.62 fC into each X and 0.21 to
+  0.37 fC into each T. The two sides match, so the differential step is
+  below 0.23 uV. The switches would have to differ by 32 % in charge to
+  reach the baseline limit.
+* FS pulses of 5 and 50 ns never fire the kick. FSB recovers within
+  0.41 us and the baseline moves by less than 0.012 mV.
+* When EN falls with FS high, FSB recovers to VDD within 0.42 us, and no
+  node of pocna_fsgate leaves the supply range by more than 0.3 V. The
+  charge left on X is common mode and cleared by the next hold.
+* Every thick-oxide device stays below 3.1 V across any two terminals.
+* With the host's IBIAS kept through a 1 s sleep, VCM moves by +4.6, +0.1
+  and -4.3 mV at ss_cold, tt and ff_hot, and after release the baseline
+  reads 0.051, 0.038 and 0.024 mV and the gain 0.003 to 0.011 dB from its
+  AC value (nominal die).
+
+The failing cases are listed below. The extracted core, mismatch outside
+W1 and runs of the fixes other than those named were not part of the
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With the outputs shorted through the hold, X and OUT stood at one
+       voltage at the fast-settle edge, so the OTA's offset was not stored
+       on C1. The wake bench over 6 mismatch samples read baselines up to
+       111.7 mV at ss_cold and 191.1 mV at tt, 77 to 154 times each die's
+       own output offset.
+     - wake_baseline_mismatch missed
+     - The output short is removed. With the 80/5 cascodes the loop
+       through the closed switches is damped (design notes)
+     - wake bench over 6 mismatch samples: baselines of 0.56 to 1.22 mV
+       at tt
+   * - W2
+     - Without the short, the loop through the closed switches rings after
+       EN rises. At ss_cold a 50 mV start on X leaves 5.1 mV of baseline
+       after a hold of 40 us and 0.05 mV after 80 us.
+     - Short holds at ss_cold
+     - The datasheet gives the least hold, settle = 8 at 100 kHz
+     - wake bench, hold_ripple_mv, at the three corners
+   * - W3
+     - At every EN rise the output common mode overshoots to 1.23, 1.44 and
+       1.57 V at ss_cold, tt and ff_hot, and X follows it through the closed
+       switches. The p+ diffusions of X and OUT are then forward-biased into
+       the well at VCM by up to 0.76 V for about 10 us.
+     - Minor; the hold clears the charge
+     - Not fixed. Starting the CMFB before the OTA's output branches would
+       limit the overshoot. Run with the output short only
+     - wake rows at the three corners
+   * - W4
+     - The inverter MKP and MKN that drives CK sees 1.77, 2.00 and 2.21 V
+       from gate to drain at ss_cold, tt and ff_hot for a few ns at the
+       opening edge, against the 1.95 V of the kit's 1.8 V devices, through
+       CK's coupling.
+     - Minor
+     - Not fixed
+     - listed as review_fsgate_stress in signoff/pending
+   * - W5
+     - The keeper holds VCM only while the host keeps IBIAS. Without it VCM
+       falls to about 0 V within 1 s and X is forward-biased by about 0.3 V
+       into the well at VCM. VCM - VPR is back within 2.2 mV once IBIAS
+       returns.
+     - Limit of use
+     - The datasheet requires IBIAS through power-down
+     - datasheet, section 5
