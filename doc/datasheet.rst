@@ -18,8 +18,12 @@ from each output to its OTA input and one from each T node to VCM, set the
 lower corner fHP near 1 Hz. Their gate bias comes from a 4-bit binary current
 DAC into a replica of the pseudo-resistor device, scaled from the host's bias
 current, with the trim code on pins. A fast-settle switch across every
-pseudo-resistor clears the input's DC offset at wake-up. A power-down pin and
-a synthesised wake-up sequencer let the host duty-cycle many channels.
+pseudo-resistor clears the input's DC offset at wake-up. Each switch is a
+thick-oxide PMOS that shares the pseudo-resistor's end diffusion, and its
+gate is kicked below VSS through a MIM capacitor while fast-settle is
+active, so the OTA input carries nothing but two thick-oxide p+ diffusions.
+A power-down pin and a synthesised wake-up sequencer let the host
+duty-cycle many channels.
 
 The block diagram below shows one side of the core and the blocks around it.
 
@@ -283,8 +287,12 @@ its full gain in the fit window.
 ========================
 
 While pd is high, en is low, fs is high and ready is low, without a clock.
-The supply current is then 0.29 nA at ff_hot, and the host's bias current is
-steered to VSS. The sequencer's timing against the first rising clock edge
+The host's bias current then flows through a copy of the VCM diode, which
+holds VCM near its awake value, so the wells of the pseudo-resistors do not
+collapse during a sleep. The host must keep IBIAS flowing through power-down
+(the IBIAS pin sits near 0.7 V). Without it VCM falls to about 0 V within a
+second, and the OTA inputs are forward-biased by about 0.3 V into their well.
+The channel's own supply current in power-down is given in section 3. The sequencer's timing against the first rising clock edge
 that finds pd low (E1) is given below; the testbench checks it edge by edge.
 
 ====== ========= ====================== ============
