@@ -561,7 +561,7 @@ review.
      - The output short is removed. With the 80/5 cascodes the loop
        through the closed switches is damped (design notes)
      - wake bench over 6 mismatch samples: baselines of 0.56 to 1.22 mV
-       at tt
+       at tt and 0.08 to 0.80 mV at ss_cold
    * - W2
      - Without the short, the loop through the closed switches rings after
        EN rises. At ss_cold a 50 mV start on X leaves 5.1 mV of baseline
