@@ -170,7 +170,11 @@ echo "gate_level $&level"
 
 
 def pair_conductance(corner: Corner, temp: float, vcm: float, vpr: dict) -> dict:
-    """G0 of one pair at VCM, at the VPR of every code, and the junction and switch on X."""
+    """G0 of one pair at VCM, at the VPR of every code, and the junction and switch on X.
+
+    The junction is read from the two drains on A at zero bias, because its
+    current at 0 C (about 1e-20 A) is below what an operating point resolves.
+    """
     closed = switch_gate_level(corner, temp, vcm)
     steps = []
     for code in CODES:
@@ -180,12 +184,12 @@ def pair_conductance(corner: Corner, temp: float, vcm: float, vpr: dict) -> dict
     body = PAIR.format(vcm=vcm, vpr=vpr[0]) + f"""
 .control
 {chr(10).join(steps)}
-alter va dc = {vcm + 5e-3:.9g}
-alter vb dc = {vcm + 5e-3:.9g}
-op
-let gj = -i(va) / 5e-3
-echo "pair_junction $&gj"
+alter va dc = {vcm:.9g}
 alter vb dc = {vcm:.9g}
+op
+let gj = @m.xpair.xma.msky130_fd_pr__pfet_g5v0d10v5[gbd] + @m.xpair.xms.msky130_fd_pr__pfet_g5v0d10v5[gbd]
+echo "pair_junction $&gj"
+alter va dc = {vcm + 5e-3:.9g}
 alter vfsb dc = {closed:.9g}
 op
 let gs = -i(va) / 5e-3
