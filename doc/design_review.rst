@@ -227,9 +227,9 @@ finding with the fix taken and the run that shows it.
      - The gate bias holds VCM - VPR on the replica's gates and a 4 pF MIM
        capacitor CH through power-down and fast-settle (HOLD = OR(ENB, FS))
      - ``make settling``, doc/runs/settling.txt (extracted core,
-       2026-12-24): 1 ms after release the error is -1.5 and -2.0 mV at
-       tt, -1.2 and -2.7 mV at ss_cold, -0.4 and -2.1 mV at ff_hot after
-       sleeps of 10 ms and 1 s. The cold start takes 2.6, 4.4 and 1.0 s to
+       2026-12-25): 1 ms after release the error is -1.4 and -1.9 mV at
+       tt, -1.1 and -2.6 mV at ss_cold, -0.4 and -2.1 mV at ff_hot after
+       sleeps of 10 ms and 1 s. The cold start takes 2.5, 4.3 and 1.0 s to
        come within 5 mV
    * - L2
      - The noise row judged .noise alone, which gives the pseudo-resistors'
@@ -360,12 +360,12 @@ were not run in the review.
      - The DAC switch MC was redrawn (H8), which cut its charge at release.
        The residual left at tt and ss_cold comes from RD sharing its offset
        with VPR, and is not fixed
-     - ``make duty-cycle`` (doc/runs/duty-cycle.txt, 2026-12-24, extracted
-       core before the VSS shield of H9, sequencer through d_cosim): after 25
-       cycles of 2 ms asleep the error 1 ms after the last release is -6.27,
-       -5.60, -5.03, -4.86 and -4.70 mV at tt for 2, 5, 8, 9 and 10 ms
-       awake, and -3.96 mV at ss_cold and -2.83 mV at ff_hot for 9 ms awake.
-       The least awake time per cycle of 2 ms asleep is 9 ms. Longer sleeps
+     - ``make duty-cycle`` (doc/runs/duty-cycle.txt, 2026-12-25, extracted
+       core, sequencer through d_cosim): after 25 cycles of 2 ms asleep the
+       error 1 ms after the last release is -5.75, -5.15, -4.61, -4.45 and
+       -4.31 mV at tt for 2, 5, 8, 9 and 10 ms awake, and -3.75 mV at
+       ss_cold and -2.57 mV at ff_hot for 9 ms awake. The least awake time
+       per cycle of 2 ms asleep is 8 ms. Longer sleeps
        have no duty-cycle run; listed as review_duty_cycle in signoff/pending
    * - H2
      - A trim code changed during the hold keeps the old code's VCM - VPR:
