@@ -77,15 +77,16 @@ ready       output    High once fast-settle has opened
 =================
 
 Every figure in the table below is from the run of ``make test`` in CI on a
-clean clone on 2026-12-24, which ended ``SIGNOFF OPEN`` for both
-configurations. Channel rows simulate the core pocna_core from its drawn
-layout, extracted with capacitance only, and pocna_bias and pocna_gatebias
-from their schematics, since those two blocks are not drawn. The loop rows
-assemble the loop from the core's leaf schematics with the extracted net
-capacitances lumped to ground, because the probe sits inside the core.
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and
-ff_hot (ff, 1.98 V, 70 C, low res and cap). Mismatch rows run 10 samples (the
-wake baseline 6) with fixed seeds.
+clean clone on 2026-12-25, which ended ``SIGNOFF PASS`` for both
+configurations. Channel rows simulate the
+core pocna_core from its drawn layout, extracted with capacitance only, and
+pocna_bias, pocna_gatebias and pocna_fsgate from their schematics, since
+those blocks are not drawn. The loop rows assemble the loop from the core's
+leaf schematics with the net capacitances of the run's own extraction lumped
+to ground, because the probe sits inside the core. Corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_hot (ff, 1.98 V,
+70 C, low res and cap). Mismatch rows run 10 samples (the wake baseline 6)
+with fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -99,115 +100,115 @@ wake baseline 6) with fixed seeds.
      - Status
    * - Mid-band gain at 1 kHz
      - 40.2 to 42.2 dB
-     - 40.983 dB
+     - 40.981 dB
      - ff_hot
      - extracted core
      - met
    * - Mid-band gain, mismatch
      - 40.2 to 42.2 dB
-     - 40.980 dB
-     - ff_hot sample 1
+     - 40.966 dB
+     - ff_hot sample 7
      - extracted core
      - met
    * - Upper -3 dB corner
      - at least 6 kHz
-     - 19.42 kHz
+     - 19.27 kHz
      - ff_hot
      - extracted core
      - met
    * - fHP at the trim code nearest 1 Hz
      - 0.5 to 2 Hz
-     - 0.967 Hz
-     - ss_cold
+     - 0.953 Hz
+     - tt
      - extracted core
      - met
    * - fHP trimmed, mismatch
      - 0.5 to 2 Hz
-     - 0.954 Hz
-     - tt sample 6
+     - 0.941 Hz
+     - tt sample 2
      - extracted core
      - met
    * - fHP at code 4 before trim (stretch)
      - none
-     - 0.423 to 1.033 Hz
+     - 0.556 to 0.897 Hz
      - all runs
      - extracted core
      - measured
    * - Input noise, 1 Hz to 10 kHz, electrode included
      - at most 7 uVrms
-     - 9.37 uVrms
+     - 6.86 uVrms
      - ff_hot
      - extracted core, estimate
-     - missed, pending
+     - met
    * - Input noise at typical (stretch)
      - at most 5 uVrms
-     - 6.30 uVrms
+     - 5.78 uVrms
      - tt
      - extracted core, estimate
      - missed
    * - Whole-channel gain after wake-up
      - 40.2 to 42.2 dB
-     - 41.001 dB
+     - 40.987 dB
      - ff_hot
      - extracted core
      - met
    * - Baseline 0.25 to 1.25 ms after release
      - at most 10 mV
-     - 0.088 mV
+     - 0.070 mV
      - ff_hot
      - extracted core
      - met
    * - Baseline after release, mismatch
      - at most 10 mV
-     - 1.96 mV
-     - tt sample 1
+     - 1.22 mV
+     - tt sample 2
      - extracted core
      - met
    * - Gain after release against AC
      - at most 0.5 dB
-     - 0.018 dB
+     - 0.005 dB
      - ff_hot
      - extracted core
      - met
    * - THD, 8 mVpp at 1 kHz (stretch)
      - at most 1 %
-     - 6.87 %
+     - 4.35 %
      - ss_cold
      - extracted core
      - missed
    * - Active supply current
      - at most 24 uA
-     - 22.91 uA
+     - 22.69 uA
      - tt
      - extracted core
      - met
    * - Power-down supply current
      - at most 50 nA
-     - 0.29 nA
+     - 0.31 nA
      - ff_hot
      - extracted core
      - met
    * - Differential phase margin
      - at least 60 deg
-     - 91.7 deg
+     - 91.2 deg
      - ss_cold
      - schematic loop
      - met
    * - Common-mode phase margin
      - at least 45 deg
-     - 54.6 deg
-     - ss_cold
+     - 54.8 deg
+     - tt
      - schematic loop
      - met
    * - Output common mode 0.5 ms after a supply ramp
      - at most 20 mV
-     - 2.29 mV
-     - ss_cold
+     - 1.22 mV
+     - ff_hot
      - extracted core
      - met
    * - Model's 1 kHz gain against the transistors
      - at most 0.3 dB
-     - 0.067 dB
+     - 0.043 dB
      - ff_hot
      - model
      - met
@@ -243,26 +244,25 @@ wake baseline 6) with fixed seeds.
      - met
    * - Core area (stretch)
      - at most 20,000 um2
-     - 102,484 um2
+     - 106,306 um2
      - pocna_core
      - layout
      - missed
 
-The noise row misses at ff_hot only. The fast-settle switch's LVT diffusion
-on X conducts 0.20 pS at 70 C, more than the 0.13 pS pseudo-resistor pair,
-and its shot noise adds 6.0 uV. Three recorded attempts are kept in
-doc/runs/noise-attempts.txt, and the row stays in signoff/pending.
+The noise row is met at every corner. Its make-up at ff_hot is given in
+section 6. The stretch rows for typical noise, THD and area are missed and
+listed in signoff/pending.
 
 4 Typical curves
 ================
 
 The curves below are drawn by ``make curves`` (doc/plots.py) from the CI run
-of 2026-12-24 and, for the record, from ``make record``.
+of 2026-12-25 and, for the record, from ``make record``.
 
 .. image:: response.png
 
-The differential response at the default code 4 peaks at 41.06 dB (tt) and
-falls to -3 dB at 19.4 to 20.2 kHz.
+The differential response at the default code 4 is 41.13 dB at 1 kHz (tt)
+and falls to -3 dB at 19.3 to 23.1 kHz over the three corners.
 
 .. image:: trim.png
 
@@ -279,9 +279,9 @@ estimate does.
 
 .. image:: wake.png
 
-The wake-up at tt is shown above with the sequencer acting. The outputs are
-held together until fs falls, 95 us after release, and the 1 kHz tone is at
-its full gain in the fit window.
+The wake-up at tt is shown above with the sequencer acting. The closed
+switches tie each OTA input to its output until fs falls, 95 us after release, and
+the 1 kHz tone is at its full gain in the fit window.
 
 5 Power-down and wake-up
 ========================
@@ -292,7 +292,9 @@ holds VCM near its awake value, so the wells of the pseudo-resistors do not
 collapse during a sleep. The host must keep IBIAS flowing through power-down
 (the IBIAS pin sits near 0.7 V). Without it VCM falls to about 0 V within a
 second, and the OTA inputs are forward-biased by about 0.3 V into their well.
-The channel's own supply current in power-down is given in section 3. The sequencer's timing against the first rising clock edge
+The channel's own supply current in power-down is given in section 3.
+
+The sequencer's timing against the first rising clock edge
 that finds pd low (E1) is given below; the testbench checks it edge by edge.
 
 ====== ========= ====================== ============
@@ -306,19 +308,36 @@ N      E2        E(2+N)                 E(3+N)
 At 100 kHz en rises 10 to 20 us after release. A release on a clock edge may
 take that edge or the next. The wake bench uses settle = 8, so the fit window
 of 0.25 to 1.25 ms after release follows the fast-settle edge by 0.15 ms.
+Settle must be at least 8 at 100 kHz. The loop through the closed switches
+rings after en rises, and at ss_cold a hold of 40 us leaves 5.1 mV of
+baseline where 80 us leaves 0.05 mV (design review W2). The hold also stores
+the OTA's offset on the input capacitors, so the baseline after release is
+about the offset itself, not 115 times it.
 
 During power-down and fast-settle the gate bias holds VCM - VPR on the
 replica's gates and a 4 pF MIM capacitor, so fHP comes back at its trimmed
-value. ``make settling`` (doc/runs/settling.txt, 2026-12-24) gives the error
+value. ``make settling`` (doc/runs/settling.txt, 2026-12-25) gives the error
 of VCM - VPR 1 ms after release in the table below, against a goal of 5 mV.
 
 ======= ================== ================= ===========================
 Corner  After 10 ms asleep After 1 s asleep  Cold start to within 5 mV
 ======= ================== ================= ===========================
-tt      -1.54 mV           -2.04 mV          2.59 s
-ss_cold -1.20 mV           -2.67 mV          4.41 s
-ff_hot  -0.39 mV           -2.12 mV          1.02 s
+tt      -1.39 mV           -1.93 mV          2.52 s
+ss_cold -1.08 mV           -2.62 mV          4.34 s
+ff_hot  -0.36 mV           -2.06 mV          0.96 s
 ======= ================== ================= ===========================
+
+The same record gives VCM and the channel after the 1 s sleep in the table
+below. The baseline and gain come from the wake bench's sine fit 0.25 to
+1.25 ms after release, on the nominal die.
+
+======= ===================== =============== =================
+Corner  VCM at release        Baseline error  Gain error
+======= ===================== =============== =================
+tt      +0.13 mV from awake   0.019 mV        0.005 dB
+ss_cold +4.55 mV from awake   0.006 mV        0.005 dB
+ff_hot  -4.29 mV from awake   0.045 mV        0.007 dB
+======= ===================== =============== =================
 
 The following limits of use apply.
 
@@ -329,13 +348,13 @@ The following limits of use apply.
 * At ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s.
   A 10 s sleep ends 13.7 mV off, mostly through the drain of the LVT device
   MRD on VPR.
-* With sleeps of 2 ms the channel must stay awake for at least 9 ms per
-  cycle. After 25 such cycles VCM - VPR is 4.9 mV off at tt, 4.0 mV at
-  ss_cold and 2.8 mV at ff_hot (``make duty-cycle``, doc/runs/duty-cycle.txt,
-  2026-12-24, on the core before the VSS shield between FSB and VPR). Each
-  release leaves a residual that the awake loop removes slowly, so with 2 ms
-  awake the error reaches 6.3 mV at tt. Longer sleeps were not run in cycles.
-* VCM is not driven in power-down and falls toward VSS within a second.
+* With sleeps of 2 ms the channel must stay awake for at least 8 ms per
+  cycle. After 25 such cycles with 9 ms awake VCM - VPR is 4.5 mV off at tt,
+  3.7 mV at ss_cold and 2.6 mV at ff_hot, and 4.6 mV at tt with 8 ms awake
+  (``make duty-cycle``, doc/runs/duty-cycle.txt, 2026-12-25). Each release
+  leaves a residual that the awake loop removes slowly, so with 2 ms awake
+  the error reaches 5.7 mV at tt. Longer sleeps were not run in cycles.
+* VCM is held only while the host keeps IBIAS flowing.
 
 6 Noise and temperature
 =======================
@@ -346,20 +365,55 @@ code nearest 1 Hz, with two terms added from the same run's operating point:
 the pseudo-resistors' channel noise, 4kT G at the pair's conductance, which
 the kit's model gives only a small part of, and the shot noise of every
 junction on X, which ``.noise`` leaves out. The junction term (trim bench,
-noise_junction_uvrms) is 0.55 uV at tt, 0.09 uV at ss_cold and 6.04 uV at
-ff_hot.
+noise_junction_uvrms) is 0.14 uV at tt, 0.03 uV at ss_cold and 1.85 uV at
+ff_hot, where the two thick-oxide p+ diffusions on each X conduct 18.9 fS.
+
+The table below splits the estimate at ff_hot by source. It comes from the
+trim bench with the core's schematic in place of its layout (``signoff sim``
+at ff_hot, 2026-12-25, code 6, fHP 1.05 Hz), because the extracted core has no
+inner device names. Its total is 6.97 uVrms, against 6.86 uVrms on the
+extracted core.
+
+=================================== =========== ===============
+Source                              Noise       Share of power
+=================================== =========== ===============
+Pseudo-resistors, channel noise     5.01 uVrms  51.7 %
+Input pair M2, M3                   3.38 uVrms  23.5 % (flicker 17.4 %)
+Electrodes, 2 x 10 kOhm             1.95 uVrms  7.9 %
+Junctions on X, shot noise          1.86 uVrms  7.2 %
+NMOS sinks M10, M11                 1.59 uVrms  5.2 % (flicker 2.9 %)
+Sink resistors R1, R2               1.12 uVrms  2.6 %
+NMOS cascodes M8, M9                0.79 uVrms  1.3 %
+Top sources M4, M5 and R4, R5       0.61 uVrms  0.8 %
+Everything else                     0.06 uVrms  below 0.1 %
+=================================== =========== ===============
+
+The noise efficiency factor of the channel, NEF = v_n (2 I / (pi U_T 4kT B))^1/2
+with I the active supply current (22.69 uA) and B the band of 1 Hz to
+10 kHz, is given below at tt from the sign-off run's trim bench, in which the
+electrodes carry 22.5 % of the ``.noise`` power. The pseudo-resistors alone
+set a floor of NEF 8.0, so the channel's NEF can fall only through the OTA
+and the current.
+
+======================================== =========== =====
+Noise taken                              v_n         NEF
+======================================== =========== =====
+Estimate, electrodes included            5.78 uVrms  10.6
+Estimate, electrodes left out            5.49 uVrms  10.1
+``.noise`` of the OTA alone              3.35 uVrms  6.1
+======================================== =========== =====
 
 ``make noise-temperature`` gives the estimate at tt process and 1.8 V
-(doc/runs/noise-temperature.txt, 2026-12-24) below. The 7 uVrms limit holds up
-to about 50 C at tt process, and at ff process and 1.98 V it misses at 70 C.
+(doc/runs/noise-temperature.txt, 2026-12-25) below. The 7 uVrms limit holds
+up to 70 C at both tt and ff process.
 
 =========== ================
 Temperature Input noise
 =========== ================
-27 C        6.30 uVrms
-37 C        6.46 uVrms
-50 C        6.84 uVrms
-70 C        9.20 uVrms
+27 C        5.78 uVrms
+37 C        5.88 uVrms
+50 C        6.23 uVrms
+70 C        6.67 uVrms
 =========== ================
 
 When fast-settle opens, the charge on X is sampled. Its kT/C on about
@@ -399,31 +453,36 @@ idd_on, idd_off              bias, gate bias, OTA and CMFB, awake and asleep
 ============================ ===================================================
 
 The model bench runs the model and the channel on the same electrodes and
-loads at each corner. Its figures in the CI run of 2026-12-24 are given
-below; the transistors' noise is plain ``.noise``, and so is the model's
-column beside it.
+loads at each corner. Its figures in the CI run of 2026-12-25 are given
+below. The transistors' noise is plain ``.noise``, and so is the model's
+column beside it. The worst error of the model's noise density against the
+transistors' from 10 Hz to 10 kHz (noise_density_error_pct) is +2.2 % at
+every corner, with the model above.
 
 ======= =========== =============== =============== ================= ================
 Corner  Gain error  fLP, model /    fHP, model /    Noise, model /    Model noise with
                     transistors     transistors     transistors       PR and junctions
 ======= =========== =============== =============== ================= ================
-tt      0.048 dB    20.14 / 20.22   0.976 / 1.015   4.34 / 4.34 uV    6.14 uV
+tt      0.033 dB    21.83 / 22.02   0.984 / 0.952   3.87 / 3.81 uV    5.80 uV
                     kHz             Hz (code 6)
-ss_cold 0.038 dB    20.00 / 20.06   0.991 / 1.081   3.85 / 3.86 uV    5.48 uV
+ss_cold 0.026 dB    22.86 / 23.08   1.004 / 0.989   3.45 / 3.39 uV    5.20 uV
                     kHz             Hz (code 8)
-ff_hot  0.067 dB    19.29 / 19.42   1.039 / 1.044   5.20 / 5.19 uV    9.96 uV
+ff_hot  0.043 dB    19.13 / 19.26   1.053 / 1.002   4.61 / 4.53 uV    7.14 uV
                     kHz             Hz (code 6)
 ======= =========== =============== =============== ================= ================
 
 .. image:: record.png
 
-``make record`` (doc/runs/record.txt, 2026-12-24, tt) records 10 s of a seeded
+``make record`` (doc/runs/record.txt, 2026-12-25, tt) records 10 s of a seeded
 neural-like signal through the model: a local field potential of 100 uV peak
 and 141 spikes of 80 uV, with a 50 mV electrode offset step at 5 s. After the
-step the output swings to +1.21 V and -0.71 V within 50 us and is back within
-0.1 V after 60 ms. The same step on the transistors over 20 ms gives +1.20 V
-and -0.88 V and ends at -0.147 V, against -0.164 V for the model, an rms
-difference of 42 mV over the 20 ms.
+step the output swings to +1.10 V and -0.20 V within 50 us and is back within
+0.1 V after 48 ms. The same step on the transistors over 20 ms gives +1.20 V
+and -0.96 V and ends at -0.157 V, against -0.133 V for the model, an rms
+difference of 62 mV over the 20 ms. The model's negative swing after the step
+is far smaller than the transistors', so its large-signal limits describe the
+OTA's small output branches poorly, and the record is good for the recovery
+time rather than for the first 2 ms after a step.
 
 8 Sequencer
 ===========
@@ -440,17 +499,18 @@ in section 3.
 9 Area
 ======
 
-The drawn core is 194.8 by 526.1 um (102,484 um2) and the routed sequencer
-46.25 by 46.25 um (2,139 um2). The bias and gate-bias blocks are not drawn,
-so the area of the whole channel is not known; it is at least the sum of the
-two, 104,623 um2.
+The drawn core is 194.8 by 545.7 um (106,306 um2) and the routed sequencer
+46.25 by 46.25 um (2,139 um2). The bias, gate-bias and fast-settle gate blocks
+are not drawn, so the area of the whole channel is not known. It is at least
+the sum of the two, 108,445 um2.
 
 .. image:: layout.png
 
 10 What was not run
 ===================
 
-* The bias and gate-bias blocks are simulated from their schematics only.
+* The bias, gate-bias and fast-settle gate blocks are simulated from their
+  schematics only.
 * The sequencer's layout is checked by the flow's own router and timer only.
   Magic's DRC, signoff's LVS and signoff's timing were not run on it, and the
   flow's ``make lvs`` fails as installed.
@@ -462,9 +522,7 @@ two, 104,623 um2.
   model.
 * The model's record was compared with the transistors over the 20 ms after
   the step at tt only.
-* The records of ``make settling``, ``make noise-temperature``,
-  ``make crossings`` and ``make duty-cycle`` were run on the core before the
-  VSS shield between FSB and VPR and the OTA's end dummies were drawn. Between
-  the two CI runs of 2026-12-24, before and after those changes, the gain at
-  tt moved from 41.0549 to 41.0546 dB and the noise estimate from 6.300 to
-  6.301 uVrms.
+* The noise by source in section 6 was run on the core's schematic, because
+  the extracted core has no inner device names.
+* Mismatch samples of the wake rows were run at tt (in CI) and at ss_cold
+  (0.08 to 0.80 mV, ``signoff sim`` of the wake bench), not at ff_hot.

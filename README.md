@@ -17,69 +17,69 @@ Pocna is one channel of a band-pass neural recording amplifier for SKY130, built
 
 ## Results
 
-Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-24. The core pocna_core is its drawn layout, extracted with capacitance only; pocna_bias and pocna_gatebias are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the extracted net capacitances lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C); mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF OPEN: every failed row is in `signoff/pending`. The datasheet, doc/datasheet.rst, gives the same figures with the curves, the timing and the limits of use. The records in doc/runs/ of `make settling`, `make noise-temperature`, `make crossings` and `make duty-cycle` were run before the VSS shield between FSB and VPR and the OTA's end dummies were drawn; those two changes moved the gain at tt by 0.0003 dB and the noise estimate by 0.001 uVrms between the two CI runs of the day.
+Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-25. The core pocna_core is its drawn layout, extracted with capacitance only. pocna_bias, pocna_gatebias and pocna_fsgate are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the net capacitances of the run's own extraction lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). Mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF PASS, and so was that of `signoff run signoff/pocna_core.toml` in the same CI run. The datasheet, doc/datasheet.rst, gives the same figures with the curves, the timing and the limits of use.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.983 dB | ff_hot | 40.983 to 41.058 | extracted core | met |
-| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.980 dB | ff_hot sample 1 | 40.980 to 41.080 | extracted core | met |
-| Upper -3 dB corner | at least 6 kHz | 19.42 kHz | ff_hot | 19.42 to 20.22 kHz | extracted core | met |
-| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.967 Hz | ss_cold | 0.967 to 1.045 | extracted core | met |
-| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.954 Hz | tt sample 6 | 0.954 to 1.044 | extracted core | met |
-| fHP at the default code, before trim (stretch) | none | | | 0.610 to 0.728 Hz; mismatch 0.423 to 1.033 | extracted core | measured |
-| Input noise, 1 Hz to 10 kHz, .noise with the junction and pseudo-resistor channel noise added | at most 7 uVrms | 9.37 uVrms | ff_hot | 5.72 to 9.37 | extracted core | missed at ff_hot, pending |
-| Input noise at typical (stretch) | at most 5 uVrms | 6.30 uVrms | tt | | extracted core | missed |
-| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 41.065 dB | tt | | extracted core | met |
-| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 41.001 dB | ff_hot | 41.001 to 41.065 | extracted core | met |
-| Baseline after release | at most 10 mV | 0.088 mV | ff_hot | 0.025 to 0.088 | extracted core | met |
-| Baseline after release, mismatch | at most 10 mV | 1.96 mV | tt sample 1 | 0.53 to 1.96 | extracted core | met |
-| Gain after release against AC | at most 0.5 dB | 0.018 dB | ff_hot | 0.004 to 0.018 | extracted core | met |
-| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 6.87 % | ss_cold | 0.59 to 6.87 | extracted core | missed |
-| Active supply current of the channel; the host's 1 uA bias current is not in it | at most 24 uA | 22.91 uA | tt | | extracted core | met |
-| Power-down supply current | at most 50 nA | 0.29 nA | ff_hot | | extracted core | met |
-| Differential phase margin | at least 60 deg | 91.7 deg | ss_cold | 91.7 to 92.6 | schematic | met |
-| Common-mode phase margin | at least 45 deg | 54.6 deg | ss_cold | 54.6 to 58.1 | schematic | met |
-| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 2.29 mV | ss_cold | 0.87 to 2.29 | extracted core | met |
-| Model's 1 kHz gain against transistors | at most 0.3 dB | 0.067 dB | ff_hot | 0.038 to 0.067 | model | met |
+| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.981 dB | ff_hot | 40.981 to 41.178 | extracted core | met |
+| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.966 dB | ff_hot sample 7 | 40.966 to 41.186 | extracted core | met |
+| Upper -3 dB corner | at least 6 kHz | 19.27 kHz | ff_hot | 19.27 to 23.10 kHz | extracted core | met |
+| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.953 Hz | tt | 0.953 to 1.002 | extracted core | met |
+| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.941 Hz | tt sample 2 | 0.941 to 1.094 | extracted core | met |
+| fHP at the default code, before trim (stretch) | none | | | 0.556 to 0.693 Hz; mismatch 0.639 to 0.897 | extracted core | measured |
+| Input noise, 1 Hz to 10 kHz, .noise with the junction and pseudo-resistor channel noise added | at most 7 uVrms | 6.86 uVrms | ff_hot | 5.43 to 6.86 | extracted core | met |
+| Input noise at typical (stretch) | at most 5 uVrms | 5.78 uVrms | tt | | extracted core | missed |
+| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 41.138 dB | tt | | extracted core | met |
+| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 40.987 dB | ff_hot | 40.987 to 41.183 | extracted core | met |
+| Baseline after release | at most 10 mV | 0.070 mV | ff_hot | 0.016 to 0.070 | extracted core | met |
+| Baseline after release, mismatch | at most 10 mV | 1.22 mV | tt sample 2 | 0.56 to 1.22 | extracted core | met |
+| Gain after release against AC | at most 0.5 dB | 0.005 dB | ff_hot | 0.003 to 0.005 | extracted core | met |
+| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 4.35 % | ss_cold | 0.70 to 4.35 | extracted core | missed |
+| Active supply current of the channel; the host's 1 uA bias current is not in it | at most 24 uA | 22.69 uA | tt | | extracted core | met |
+| Power-down supply current | at most 50 nA | 0.31 nA | ff_hot | | extracted core | met |
+| Differential phase margin | at least 60 deg | 91.2 deg | ss_cold | 91.2 to 93.5 | schematic | met |
+| Common-mode phase margin | at least 45 deg | 54.8 deg | tt | 54.8 to 54.9 | schematic | met |
+| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 1.22 mV | ff_hot | 0.27 to 1.22 | extracted core | met |
+| Model's 1 kHz gain against transistors | at most 0.3 dB | 0.043 dB | ff_hot | 0.026 to 0.043 | model | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | | RTL | met |
 | Unknown sequencer outputs after reset | 0 | 0 | Icarus | | RTL | met |
 | Sequencer violations after detailed routing | 0 | 0 | flow | | routed sequencer | met |
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 5998.1 ns | flow | | routed sequencer | met |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.203 ns | flow | | routed sequencer | met |
 
-The noise misses at ff_hot because the fast-settle switch's LVT diffusion on X conducts 201 fS at 70 C, more than the pseudo-resistor pair, and .noise gives junctions no shot noise, so the trim bench adds it (design review L6). Three switch variants are recorded in doc/runs/noise-attempts.txt. `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-24): 6.30, 6.46, 6.84 and 9.20 uVrms at 27, 37, 50 and 70 C, so the limit holds up to about 50 C. THD is a stretch row and misses for the cause given in the design notes. At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
+The noise is met at every corner. At ff_hot the 6.86 uVrms are .noise of the OTA and electrodes (4.53 uV), the shot noise of the junctions on X (1.85 uV from 18.9 fS of thick-oxide p+) and the pseudo-resistors' channel noise (4.80 uV), which the trim bench adds because .noise gives junctions no shot noise and the kit's model gives the pseudo-resistors only a small part of theirs (design review L2 and N1). `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-25): 5.78, 5.88, 6.23 and 6.67 uVrms at 27, 37, 50 and 70 C. THD is a stretch row and misses for the cause given in the design notes. At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
 
 ### Drawn core
 
 ![The drawn core](doc/layout.png)
 
-The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. In the CI run of 2026-12-24 on the core with the VSS shield between FSB and VPR and end dummies on the OTA's source and sink rows, DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction passed, and the extracted rows gave a gain of 40.98 to 41.06 dB at the three corners (40.98 to 41.08 dB over 10 mismatch samples at each) and an upper corner of at least 19.4 kHz. core_noise misses at ff_hot with 9.37 uVrms, for the cause given above. The extraction gives C(XP, OUTN) = C(XN, OUTP) = 0.12 fF against the 0.3 fF budget. The core is 194.8 by 526.1 um (102,484 um2), which misses the 20,000 um2 stretch row core_area. The picture above is rendered by `make doc/layout.png` from the GDS that `make layout` writes.
+The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. Each pseudo-resistor and its thick-oxide switch are one straight stripe, so the OTA input X is the one contacted diffusion that the two devices share (ad 0.0609 um2 and pd 0.71 um each). The capacitor array is common centroid in both directions, and the OTA's rows end in dummies. In the CI run of 2026-12-25 DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction passed, the extracted rows gave a gain of 40.98 to 41.18 dB at the three corners (40.97 to 41.19 dB over 10 mismatch samples at each), an upper corner of at least 19.3 kHz and a noise estimate of at most 6.86 uVrms, and the configuration ended SIGNOFF PASS. The core is 194.8 by 545.7 um (106,306 um2), which misses the 20,000 um2 stretch row core_area. The picture above is rendered by `make doc/layout.png` from the GDS that `make layout` writes.
 
 ### Power-down and wake-up
 
-During power-down and fast-settle the gate bias holds VCM - VPR, the pseudo-resistors' gate drive, on the replica's gates and a 4 pF MIM capacitor, so fHP is at its trimmed value soon after release. `make settling` (doc/runs/settling.txt, 2026-12-24, extracted core) gives the error of VCM - VPR 1 ms after release below.
+In power-down the host's bias current flows through a copy of the VCM diode, so VCM stays near its awake value and the pseudo-resistors' wells do not collapse during a sleep. The host must keep IBIAS flowing through power-down. The gate bias holds VCM - VPR, the pseudo-resistors' gate drive, on the replica's gates and a 4 pF MIM capacitor through power-down and fast-settle, so fHP is at its trimmed value soon after release. `make settling` (doc/runs/settling.txt, 2026-12-25, extracted core) gives the error of VCM - VPR 1 ms after release below. Through the 1 s sleep VCM stays within 4.6 mV of its awake value at the three corners, and after it the baseline is at most 0.045 mV and the gain within 0.007 dB of its AC value.
 
 | Corner | After a 10 ms sleep | After a 1 s sleep | Cold start to within 5 mV |
 |---|---|---|---|
-| tt | -1.54 mV | -2.04 mV | 2.59 s |
-| ss_cold | -1.20 mV | -2.67 mV | 4.41 s |
-| ff_hot | -0.39 mV | -2.12 mV | 1.02 s |
+| tt | -1.39 mV | -1.93 mV | 2.52 s |
+| ss_cold | -1.08 mV | -2.62 mV | 4.34 s |
+| ff_hot | -0.36 mV | -2.06 mV | 0.96 s |
 
-The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 9 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, run on the core before the VSS shield between FSB and VPR).
+The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 8 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, 2026-12-25). Settle must be at least 8 clocks at 100 kHz, because the loop through the closed fast-settle switches rings for tens of microseconds after en rises at ss_cold (design review W2).
 
 ### Model and record
 
-The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the CI run its 1 kHz gain was within 0.038 to 0.067 dB of the transistors, its fLP within 0.7 %, and its plain noise within 0.3 % (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 60 ms after the step, and the model ends the 20 ms at -0.164 V against -0.147 V for the transistors.
+The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the CI run its 1 kHz gain was within 0.026 to 0.043 dB of the transistors, its fLP within 1.0 %, and its plain noise at most 1.7 % above theirs, with a worst density error of +2.2 % from 10 Hz to 10 kHz (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt, 2026-12-25) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 48 ms after the step, and the model ends the 20 ms at -0.133 V against -0.157 V for the transistors. The model's negative swing just after the step is far smaller than the transistors' (-0.19 V against -0.96 V).
 
 ![The 10 s record and the step](doc/record.png)
 
 ### Sequencer
 
-The self-checking testbench and the reset test of rtl/pocna_wake.sv run in Icarus as the command bench logic (1853 checks, 0 failures; 5031 output samples after reset, none unknown). flow/run.py takes the sequencer through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5 % derate: 56 cells, a die of 46.25 by 46.25 um, no routing violation, a worst setup slack of 5998.1 ns and a worst hold slack of 0.203 ns (CI run of 2026-12-24). The flow's `make lvs` fails as installed and is not run.
+The self-checking testbench and the reset test of rtl/pocna_wake.sv run in Icarus as the command bench logic (1853 checks, 0 failures; 5031 output samples after reset, none unknown). flow/run.py takes the sequencer through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5 % derate: 56 cells, a die of 46.25 by 46.25 um, no routing violation, a worst setup slack of 5998.1 ns and a worst hold slack of 0.203 ns (CI run of 2026-12-25). The flow's `make lvs` fails as installed and is not run.
 
 ### Crossings
 
-`make crossings` runs the ac, supply, loop and startup benches with the extracted core at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-24 every row was met at every crossing. The least gain was 40.90 dB and the least upper corner 16.5 kHz, both at ff with high res and cap, and the least common-mode phase margin was 53.4 degrees at ss, 1.98 V, 0 C (doc/runs/crossings.txt).
+`make crossings` runs the ac, supply, loop and startup benches with the extracted core at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-25 every row was met at every crossing. The least gain was 40.94 dB and the least upper corner 16.8 kHz, both at ff with high res and cap, and the least common-mode phase margin was 54.1 degrees at ss, 1.98 V, 0 C (doc/runs/crossings.txt).
 
 ## Use
 
