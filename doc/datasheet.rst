@@ -308,9 +308,10 @@ N      E2        E(2+N)                 E(3+N)
 At 100 kHz en rises 10 to 20 us after release. A release on a clock edge may
 take that edge or the next. The wake bench uses settle = 8, so the fit window
 of 0.25 to 1.25 ms after release follows the fast-settle edge by 0.15 ms.
-Settle must be at least 8 at 100 kHz. The loop through the closed switches
-rings after en rises, and at ss_cold a hold of 40 us leaves 5.1 mV of
-baseline where 80 us leaves 0.05 mV (design review W2). The hold also stores
+The wake rows are signed off with settle = 8, and a shorter setting is not
+recommended. The loop through the closed switches rings after en rises, and
+at ss_cold a hold of 40 us leaves 5.1 mV of baseline where 80 us leaves
+0.05 mV (design review W2). Holds between the two were not run. The hold also stores
 the OTA's offset on the input capacitors, so the baseline after release is
 about the offset itself, not 115 times it.
 

@@ -65,7 +65,7 @@ In power-down the host's bias current flows through a copy of the VCM diode, so 
 | ss_cold | -1.08 mV | -2.62 mV | 4.34 s |
 | ff_hot | -0.36 mV | -2.06 mV | 0.96 s |
 
-The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 8 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, 2026-12-25). Settle must be at least 8 clocks at 100 kHz, because the loop through the closed fast-settle switches rings for tens of microseconds after en rises at ss_cold (design review W2).
+The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 8 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, 2026-12-25). The wake rows are signed off with settle = 8 at 100 kHz. A shorter setting is not recommended, because the loop through the closed fast-settle switches rings for tens of microseconds after en rises at ss_cold, and a hold of 40 us leaves 5.1 mV of baseline there (design review W2).
 
 ### Model and record
 
