@@ -114,7 +114,7 @@ COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/runs
 wake-release: build
 	@mkdir -p doc/runs
 	{ echo "# make wake-release: signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8"; \
-	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), schematic"; \
+	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), extracted core, schematic bias blocks"; \
 	  signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8 2>&1; \
 	  echo "# exit status $$?"; } > doc/runs/wake-release.txt
 	@cat doc/runs/wake-release.txt

@@ -137,8 +137,12 @@ The findings are listed in the table below.
      - Blocks fhp_trimmed at ss_cold
      - The replica is built from the pseudo-resistor's own unit device
      - ``make replica`` (benches/replica.sp at tt, ss_cold and ff_hot,
-       recorded in doc/runs/replica.txt): tracking ratio 0.71 at tt, 0.69 at
-       ss_cold and 0.74 to 0.76 at ff_hot, the same at codes 0, 4 and 15
+       recorded in doc/runs/replica.txt, 2026-12-25): tracking ratio 0.50 to
+       0.51 at tt and 0.48 to 0.49 at ss_cold over codes 0, 4 and 15, and
+       0.52 at ff_hot at codes 4 and 15, near the 0.5 of two equal devices
+       in series in weak inversion. At ff_hot and code 0 it is 0.78, where
+       the replica unit's junction carries 18 % of its current. With the
+       earlier LVT switch leaking across the pair it was about 0.7
    * - R12
      - A single-finger replica drain leaks as much as it conducts at 70 C.
      - With R13, blocks fhp_trimmed at ff_hot
