@@ -272,7 +272,9 @@ Benches
   the shared 0.12 um2 of area, 8.1 fS from each of MA and MS at ff_hot, and
   a quarter of M's 15.5 fS, 20.2 fS in all against the 15 fS of the noise
   budget (trim bench, ff_hot, schematic). No smaller legal geometry exists,
-  so the OTA's share carries the difference.
+  so the OTA's share carries the difference. As drawn, Magic extracts
+  pd = 0.71 um for each device on X (0.58 um of field edge), and the
+  extracted core gives 18.9 fS (trim bench, ff_hot, extracted core).
 
 Drawn core (layout/)
 --------------------
