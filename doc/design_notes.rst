@@ -322,6 +322,12 @@ Model (pocna_channel.va, model/extract.py)
   a few hundred mV then decays through the pseudo-resistors' law over tens
   of ms. Fix: the bench compares the two waveforms over the 20 ms and takes
   the recovery from the model's 10 s record (60 ms).
+* **Junction on X unresolved at 0 C.** With the thick-oxide switch the model
+  bench failed at ss_cold, because the junction on X, taken as the current
+  of a 5 mV forward step, read exactly zero at 0 C (about 1e-20 A) and its
+  activation energy could not be fitted. Fix: the junction is the sum of the
+  zero-bias conductances (gbd) of MA's and MS's drains on A, the same
+  quantity that the trim bench reads.
 * **Spike trough short of its set peak.** The test signal's spikes reached
   96 % of the set amplitude, because the positive lobe overlaps the trough.
   Fix: the shape is scaled by its own trough.

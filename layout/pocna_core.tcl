@@ -49,13 +49,11 @@ set x_ota_vbp      [expr {$ota_trunk + 8 * $ota_pitch}]
 set x_ota_in       [label_x INN]
 
 # The stubs below land on these trunks, so a trunk out of order is an error
-foreach {name x} [list VBNC $x_vbnc OUTN $x_ota_out VCMFB $x_vcmfb] {
-    if {abs([label_x $name] - $x) > 0.01} {
-        error "OTA port $name is at [label_x $name] um, not on its trunk at $x um"
+foreach {name x} [list VBNC $x_vbnc OUTN $x_ota_out VCMFB $x_vcmfb VBP [expr {-$x_ota_vbp}]] {
+    set found [label_x $name]
+    if {abs($found - $x) > 0.01} {
+        error "OTA port $name is at $found um, not on its trunk at $x um"
     }
-}
-if {abs([label_x VBP] + $x_ota_vbp) > 0.01} {
-    error "OTA port VBP is at [label_x VBP] um, not on its trunk at -$x_ota_vbp um"
 }
 
 # VDD side rails, outside the OTA

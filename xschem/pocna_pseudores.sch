@@ -13,7 +13,7 @@ C {devices/iopin.sym} 0 -390 0 0 {name=p3 lab=VPR}
 C {devices/iopin.sym} 0 -365 0 0 {name=p4 lab=FSB}
 C {devices/iopin.sym} 0 -340 0 0 {name=p5 lab=VW}
 T {Drawn geometry, straight gates only (W, L and junctions as drawn)
-MB, MA, MS  one straight thick-oxide stripe: B contact, MB, M uncontacted,
+MB, MA, MS  one straight thick-oxide stripe: B contact, MB, M contacted and unwired,
             MA, A contact shared by MA and MS, MS, B contact
 On the shared A diffusion (0.42 x 0.29 um) each device gets half the
 area and pd = W + 0.29 um, so X has 0.58 um of field edge in all} 200 -440 0 0 0.25 0.25 {}
