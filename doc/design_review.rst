@@ -581,7 +581,8 @@ review.
      - Minor; the hold clears the charge
      - Not fixed. Starting the CMFB before the OTA's output branches would
        limit the overshoot. Run with the output short only
-     - wake rows at the three corners
+     - wake rows at the three corners; listed as review_wake_forward_bias
+       in signoff/pending
    * - W4
      - The inverter MKP and MKN that drives CK sees 1.77, 2.00 and 2.21 V
        from gate to drain at ss_cold, tt and ff_hot for a few ns at the
