@@ -205,19 +205,20 @@ record: build
 	  echo "# exit status $$status"; } > doc/runs/record.txt
 	@cat doc/runs/record.txt
 
-# The shortest channel benches at the crossings of the specification's ranges,
-# which signoff/crossings/crossings.toml adds as corners. CI runs only
-# signoff/*.toml, so these corners never enter a sign-off run. Each crossing
+# The shortest channel benches and the trim bench's noise at the crossings of
+# the specification's ranges, which signoff/crossings/crossings.toml adds as
+# corners. CI runs only signoff/*.toml, so these corners never enter a
+# sign-off run, though pocna.toml holds the noise at ff, 1.62 V. Each crossing
 # runs alone, so that every row's verdict is printed for it. A miss or a
 # failed run fails the target once the record is written.
 CROSSINGS := ss_high_cold ff_low_hot ss_cold_rc_low ff_hot_rc_high
 crossings: build
 	@mkdir -p doc/runs
-	{ echo "# make crossings: signoff sim signoff/crossings/crossings.toml ac supply loop startup --corner CROSSING --samples 0 -j 2 --out build/signoff/crossings/CROSSING, for each of $(CROSSINGS)"; \
+	{ echo "# make crossings: signoff sim signoff/crossings/crossings.toml ac supply loop startup trim --corner CROSSING --samples 0 -j 2 --out build/signoff/crossings/CROSSING, for each of $(CROSSINGS)"; \
 	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT)"; \
 	  echo "# pocna_core is the extracted drawn core, pocna_bias and pocna_gatebias are schematic, and the loop bench builds the loop from the core's leaf schematics"; \
 	  for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings/crossings.toml ac supply loop startup --corner $$corner \
+	    signoff sim signoff/crossings/crossings.toml ac supply loop startup trim --corner $$corner \
 	      --samples 0 -j 2 --out build/signoff/crossings/$$corner 2>&1; \
 	    echo "# $$corner: exit status $$?, $$(head -1 build/signoff/crossings/$$corner/spec/ac/$$corner/run.sp | sed 's/^\* //')"; \
 	  done; } > doc/runs/crossings.txt

@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from _capacitors import capacitance, capacitors_between
 from _junctions import (CORE, flat_devices, junction_conductance, junctions_on, middle_nets,
                         run_header, simulated_subcircuits)
 from _run import log_values, report, run_folder
@@ -15,7 +16,6 @@ from pocna import MeasurementError, edge_frequency, nearest, read_wrdata
 
 CODES = range(16)
 DEFAULT_CODE = 4
-C1 = 2.3e-12
 BOLTZMANN = 1.380649e-23
 
 # Output noise groups, by the instance path of each contribution
@@ -143,40 +143,68 @@ mid_gain = peak_gain[chosen.key]
 # which the kit's model gives at a small part of its thermal value. G of the
 # pair is read from fHP and the gain, because the drawn core has no device
 # names to probe: fHP = G / (2 pi C1 / A).
+# C1 is the simulated array's own at the corner, not the nominal 2.3 pF: the
+# MIM corners move it by about 14 %, and the two terms go as 1/C1 and 1/C1^2.
+# The same currents into a T node reach the input scaled by C2 / (C2 + C3 +
+# C4), since X holds still: the tee pair, at the feedback pair's bias, and the
+# junctions on T.
 temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 BAND = 1 / 1.0 - 1 / 1e4
+SIDES = {"xp": ("inp", "tp", "outn"), "xn": ("inn", "tn", "outp")}
 
 
-def input_power(conductance):
-    return 4 * BOLTZMANN * temperature * abs(conductance) / (2 * math.pi * C1) ** 2 * BAND
+def input_power(conductance, input_capacitance):
+    return 4 * BOLTZMANN * temperature * abs(conductance) / (2 * math.pi * input_capacitance) ** 2 * BAND
 
 
-pair_conductance = 2 * math.pi * chosen.value * C1 / mid_gain
-channel_power = 2 * input_power(pair_conductance)
-
-# Junctions on X from the netlist that this run simulated, each device
-# simulated alone at the corner; a middle node M reaches X through one device
-# of its pair, so its junctions count a quarter.
 subcircuits = simulated_subcircuits(folder)
 devices = flat_devices(subcircuits)
+header = run_header(folder)
+try:
+    found = []
+    for side, (pin, tee, output) in SIDES.items():
+        found += [capacitors_between(devices, pin, side), capacitors_between(devices, side, tee),
+                  capacitors_between(devices, tee, output), capacitors_between(devices, tee, "vcm")]
+    values = capacitance(header, found, folder, "array")
+except MeasurementError as error:
+    sys.exit(f"error: {error}")
+c1, tee_ratio = {}, {}
+for index, side in enumerate(SIDES):
+    first, second, third, fourth = values[4 * index:4 * index + 4]
+    c1[side] = first
+    tee_ratio[side] = second / (second + third + fourth)
+
+pair_conductance = {side: 2 * math.pi * chosen.value * c1[side] / mid_gain for side in SIDES}
+feedback_power = sum(input_power(pair_conductance[side], c1[side]) for side in SIDES)
+tee_power = sum(input_power(pair_conductance[side], c1[side]) * tee_ratio[side] ** 2
+                for side in SIDES)
+channel_power = feedback_power + tee_power
+
+# Junctions on X and T from the netlist that this run simulated, each device
+# simulated alone at the corner; a middle node M reaches X or T through one
+# device of its pair, so its junctions count a quarter.
 ports = set(subcircuits[CORE][0])
 voltage = {key: log_values(folder, f"trim_v_{key}")[None] for key in ("xp", "xn", "vcm")}
+nodes = [(side, voltage[side]) for side in SIDES] + [(SIDES[side][1], voltage["vcm"]) for side in SIDES]
 groups = []
-for side in ("xp", "xn"):
-    found = junctions_on(devices, side)
+for node, node_voltage in nodes:
+    found = junctions_on(devices, node)
     if not found:
-        sys.exit(f"error: no device of {CORE} has a junction on {side.upper()}")
-    groups.append((found, voltage[side], voltage["vcm"]))
+        sys.exit(f"error: no device of {CORE} has a junction on {node.upper()}")
+    groups.append((found, node_voltage, voltage["vcm"]))
 middles = middle_nets(devices, "vpr", ports)
 if not middles:
     sys.exit(f"error: no middle node of a pseudo-resistor pair was found in {CORE}")
 for middle in middles:
     groups.append((junctions_on(devices, middle), voltage["vcm"], voltage["vcm"]))
-conductance, current = junction_conductance(run_header(folder), groups, folder, "x")
-middle_conductance = sum(conductance[2:]) / len(middles)
-junction_x = {side: conductance[index] + middle_conductance / 4
-              for index, side in enumerate(("xp", "xn"))}
-junction_power = sum(input_power(value) for value in junction_x.values())
+conductance, current = junction_conductance(header, groups, folder, "x")
+middle_conductance = sum(conductance[len(nodes):]) / len(middles)
+junction_x = {side: conductance[index] + middle_conductance / 4 for index, side in enumerate(SIDES)}
+junction_t = {side: conductance[len(SIDES) + index] + middle_conductance / 4
+              for index, side in enumerate(SIDES)}
+junction_power = sum(input_power(junction_x[side], c1[side])
+                     + input_power(junction_t[side], c1[side]) * tee_ratio[side] ** 2
+                     for side in SIDES)
 
 # ---- Operating point of the gate bias at every code ---------------------------
 logged = {key: log_values(folder, key) for key in
@@ -216,7 +244,12 @@ report("x_junction_conductance_fs", 1e15 * junction_x["xp"])
 report("m_junction_conductance_fs", 1e15 * middle_conductance)
 report("x_junction_current_fa", 1e15 * current[0])
 report("x_minus_out_mv", 1e3 * log_values(folder, "trim_vxp_out")[None])
-report("pair_conductance_fs", 1e15 * pair_conductance)
+report("pair_conductance_fs", 1e15 * pair_conductance["xp"])
+report("c1_pf", 1e12 * c1["xp"])
+report("c1_n_pf", 1e12 * c1["xn"])
+report("tee_ratio", tee_ratio["xp"])
+report("noise_tee_pr_channel_uvrms", 1e6 * math.sqrt(tee_power))
+report("t_junction_conductance_fs", 1e15 * junction_t["xp"])
 REPLICAS = 128
 SCALER_RATIO = 34
 replica_junction = replica_unit_junction(folder)
