@@ -10,8 +10,8 @@ set TIE_NEAR 1        ;# ring ties run to the side of their trunk
 # ==============================================================================
 # From the bottom: the PMOS current sources and the PMOS cascodes in VDD
 # wells, the NMOS cascodes and sinks in one substrate ring, and the input pair
-# on top in a well tied to its tail, so that its gates face the capacitor
-# array. The fold nodes run from the pair into the NMOS rows just below it.
+# on top in a VDD well of its own, so that its gates face the capacitor array.
+# Its ring meets the top rail. The fold nodes run from the pair into the NMOS rows just below it.
 #
 # The pair is two rows that face each other with their gate contacts, and the
 # two input lines run between them. XP leaves on the left and XN on the right
@@ -161,7 +161,7 @@ lappend rowspecs [list pair pair $lower [list foldp $lo tail $mid foldn $hi] [li
 # Placement
 # ==============================================================================
 # groups from the bottom: name, well, what its tap ring is tied to
-build_groups $rowspecs {psrc nwell VDD pcas nwell VDD nmos psub VSS pair nwell tail}
+build_groups $rowspecs {psrc nwell VDD pcas nwell VDD nmos psub VSS pair nwell VDD}
 
 # ==============================================================================
 # Inputs

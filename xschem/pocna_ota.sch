@@ -59,7 +59,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l17 lab=foldn}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l18 lab=INP}
-C {devices/lab_pin.sym} 420 -80 0 1 {name=l19 lab=tail}
+C {devices/lab_pin.sym} 420 -80 0 1 {name=l19 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -80 0 0 {name=M3
 W=900
 L=0.45
@@ -76,7 +76,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l20 lab=foldp}
 C {devices/lab_pin.sym} 780 -80 0 0 {name=l21 lab=INN}
-C {devices/lab_pin.sym} 820 -80 0 1 {name=l22 lab=tail}
+C {devices/lab_pin.sym} 820 -80 0 1 {name=l22 lab=VDD}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1320 -440 0 0 {name=R4[3:0]
 L=36.2
 model=res_high_po_0p35
@@ -238,7 +238,7 @@ mult=1
 C {devices/lab_pin.sym} 1320 390 0 1 {name=l38 lab=VSS}
 C {devices/lab_pin.sym} 1300 360 0 0 {name=l39 lab=VSS}
 T {10.4 kOhm, 0.10 V, cuts the sink noise current
-2.8 times and leaves the fold node near 0.23 V} 1450 335 0 0 0.2 0.2 {}
+2.8 times and leaves the fold node near 0.31 V} 1450 335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1920 360 0 0 {name=R2
 L=9
 model=res_high_po_0p35
@@ -258,12 +258,16 @@ N 420 -160 620 -160 {lab=tail}
 N 620 -160 820 -160 {lab=tail}
 N 420 -160 420 -110 {lab=tail}
 N 820 -160 820 -110 {lab=tail}
-T {M2, M3  9 uA each in weak inversion, gm 207 uS and 0.84 pF of gate at tt.
+T {M2, M3  9 uA each in weak inversion, gm 216 uS and 0.64 pF of gate at tt.
         The output branches need only nA of slew, so the tail takes 18 of
         the 20 uA and the sink and top noise fall as 1/gm1^2.
         W = 900 at L = 0.45: the flicker falls with area, but the gate adds
         to (C1 + C2 + Cin)/C1, so L = 0.9 or W = 1200 read higher at ff_hot.
-        L = 0.45 for the fold node resistance} 380 0 0 0 0.2 0.2 {}
+        L = 0.45 for the fold node resistance.
+        Well at VDD, not at the tail: the reverse-biased well cuts the gate
+        to body capacitance by a quarter and raises gm/ID by a tenth (0.84 pF
+        and 207 uS with the well on the tail). The tail then sits at 1.18 V
+        at ss, 1.62 V, 0 C, which leaves M1 0.28 V} 380 0 0 0 0.2 0.2 {}
 T {Top sources, cascodes and folded sinks} 1200 -560 0 0 0.4 0.4 {}
 T {P side, the N side mirrors it} 1200 -520 0 0 0.2 0.2 {}
 N 1320 -360 1320 -310 {lab=topsrcp}
