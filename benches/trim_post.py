@@ -128,11 +128,23 @@ if len(set(shifts.values())) != 1:
              "so the codes were not simulated on one die")
 
 # ---- Chosen code and its noise -----------------------------------------------
+# The deck's meas and this script interpolate the same sweep differently, by
+# about 0.1 % in fHP, so two codes almost equally far from 1 Hz can be
+# ranked apart. Within TIE_DECADES the deck's code stands.
+TIE_DECADES = 0.002
 chosen = nearest(fhp, 1.0, log=True)
 deck_code = log_values(folder, "trim_noise_code").get(None)
 if deck_code != chosen.key:
-    sys.exit(f"error: the deck ran .noise at code {deck_code}, but code {chosen.key} "
-             "gives the fHP nearest 1 Hz")
+    if deck_code not in fhp:
+        sys.exit(f"error: the deck ran .noise at code {deck_code}, which gives no fHP here")
+    deck_code = int(deck_code)
+    deck_distance, best_distance = (abs(math.log10(fhp[code])) for code in (deck_code, chosen.key))
+    if deck_distance - best_distance > TIE_DECADES:
+        sys.exit(f"error: the deck ran .noise at code {deck_code}, but code {chosen.key} "
+                 "gives the fHP nearest 1 Hz")
+    print(f"note: codes {deck_code} and {chosen.key} lie {deck_distance:.4f} and {best_distance:.4f} "
+          f"decades from 1 Hz, a tie within {TIE_DECADES} decades, so the deck's code {deck_code} stands")
+    chosen = type(chosen)(deck_code, fhp[deck_code])
 noise = log_values(folder, "trim_noise")[None]
 mid_gain = peak_gain[chosen.key]
 
