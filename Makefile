@@ -112,7 +112,7 @@ COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/runs
 # is expected to miss here; the record keeps the figures whatever they are.
 .PHONY: wake-release replica crossings blocks
 wake-release: build
-	@mkdir -p doc/runs
+	@mkdir -p doc/runs build/signoff
 	{ echo "# make wake-release: signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8"; \
 	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), extracted core, schematic bias blocks"; \
 	  signoff sim signoff/pocna.toml wake --corner tt --samples 0 --at sine_phase=-37.8 2>&1; \
@@ -122,7 +122,7 @@ wake-release: build
 # R11: the replica against the pseudo-resistor it biases, at the three
 # corners. No row uses the bench, so signoff run leaves it out.
 replica: build
-	@mkdir -p doc/runs
+	@mkdir -p doc/runs build/signoff
 	{ echo "# make replica: benches/replica.sp through signoff sim at tt, ss_cold and ff_hot"; \
 	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), schematic"; \
 	  for corner in tt ss_cold ff_hot; do \
@@ -140,7 +140,7 @@ RECORD_FIGURES = for log in $$(find $(1) -name post.log | sort); do \
 # the three corners. No row uses the bench, so signoff run leaves it out.
 .PHONY: settling noise-temperature
 settling: build
-	@mkdir -p doc/runs
+	@mkdir -p doc/runs build/signoff
 	{ echo "# make settling: benches/settling.sp through signoff sim at tt, ss_cold and ff_hot"; \
 	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), extracted core, schematic bias blocks"; \
 	  for corner in tt ss_cold ff_hot; do \
@@ -178,7 +178,7 @@ duty-cycle: build
 # The noise estimate at tt process and 1.8 V against temperature
 NOISE_TEMPERATURES := 27 37 50 70
 noise-temperature: build
-	@mkdir -p doc/runs
+	@mkdir -p doc/runs build/signoff
 	{ echo "# make noise-temperature: signoff sim signoff/pocna.toml trim --corner tt --samples 0 --at temp=T"; \
 	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), extracted core, schematic bias blocks"; \
 	  for temp in $(NOISE_TEMPERATURES); do \
@@ -196,7 +196,7 @@ noise-temperature: build
 # review R10). No row uses the bench, so signoff run leaves it out.
 .PHONY: record
 record: build
-	@mkdir -p doc/runs
+	@mkdir -p doc/runs build/signoff
 	{ echo "# make record: benches/record_bench.py through signoff sim at tt"; \
 	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT), model from block runs; transistors with the extracted core and schematic bias blocks"; \
 	  signoff sim signoff/pocna.toml record --corner tt --samples 0 --out build/signoff/record \
@@ -213,7 +213,7 @@ record: build
 # failed run fails the target once the record is written.
 CROSSINGS := ss_high_cold ff_low_hot ss_cold_rc_low ff_hot_rc_high
 crossings: build
-	@mkdir -p doc/runs
+	@mkdir -p doc/runs build/signoff
 	{ echo "# make crossings: signoff sim signoff/crossings/crossings.toml ac supply loop startup trim --corner CROSSING --samples 0 -j 2 --out build/signoff/crossings/CROSSING, for each of $(CROSSINGS)"; \
 	  echo "# run on $$(date -u +%Y-%m-%d) at commit $(COMMIT)"; \
 	  echo "# pocna_core is the extracted drawn core, pocna_bias and pocna_gatebias are schematic, and the loop bench builds the loop from the core's leaf schematics"; \
