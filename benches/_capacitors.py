@@ -2,9 +2,7 @@
 # _capacitors.py: MIM capacitance between two nets of the core
 # ------------------------------------------------------------------------------
 
-import re
-import subprocess
-
+from _run import run_deck
 from pocna import MeasurementError
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -50,16 +48,10 @@ def capacitance(header, groups, folder, tag):
         lines.append(f'echo "capacitance {group} $&c{group}"')
     lines.append(".endc")
     lines.append(".end")
-    deck = folder / f"capacitance_{tag}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, timeout=600)
-    (folder / f"capacitance_{tag}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        raise MeasurementError(f"the capacitance deck {deck} failed; see capacitance_{tag}.log")
+    output = run_deck(folder, f"capacitance_{tag}", lines)
 
     values = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if words[:1] != ["capacitance"]:
             continue

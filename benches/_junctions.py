@@ -5,8 +5,10 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+from _run import run_deck
+from pocna import MeasurementError
 
 CORE = "pocna_core"
 JUNCTION_PARAMETERS = {"w", "l", "nf", "ad", "as", "pd", "ps"}
@@ -144,17 +146,14 @@ def junction_conductance(header, groups, folder, tag):
         lines.append(f'echo "junction {group} $&g{count} $&i{count}"')
     lines.append(".endc")
     lines.append(".end")
-    deck = folder / f"junctions_{tag}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, timeout=600)
-    (folder / f"junctions_{tag}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        sys.exit(f"error: the junction deck {deck} failed; see junctions_{tag}.log")
+    try:
+        output = run_deck(folder, f"junctions_{tag}", lines)
+    except MeasurementError as error:
+        sys.exit(f"error: {error}")
     conductance = [0.0] * len(groups)
     current = [0.0] * len(groups)
     read = 0
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         words = line.split()
         if words[:1] != ["junction"]:
             continue

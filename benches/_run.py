@@ -4,7 +4,11 @@
 
 import os
 import pathlib
+import re
+import subprocess
 import sys
+
+from pocna import MeasurementError
 
 
 def run_folder():
@@ -40,3 +44,15 @@ def log_values(folder, key, log="run.log"):
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def run_deck(folder, stem, lines):
+    """ngspice's output for a deck written from lines into folder as STEM.sp."""
+    deck = folder / f"{stem}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    (folder / f"{stem}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
+        raise MeasurementError(f"the deck {deck} failed; see {stem}.log")
+    return done.stdout
