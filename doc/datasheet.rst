@@ -76,9 +76,11 @@ ready       output    High once fast-settle has opened
 3 Characteristics
 =================
 
-Every figure in the table below is from the run of ``make test`` in CI on a
-clean clone on 2026-12-25, which ended ``SIGNOFF PASS`` for both
-configurations. Channel rows simulate the
+Every figure in the table below is from ``signoff run`` of
+signoff/pocna.toml and signoff/pocna_core.toml on 2026-12-25, except the
+trimmed fHP over mismatch, which comes from ``signoff sim`` of the trim bench
+at tt on the same design after a fix to the trim post (design notes). Channel
+rows simulate the
 core pocna_core from its drawn layout, extracted with capacitance only, and
 pocna_bias, pocna_gatebias and pocna_fsgate from their schematics, since
 those blocks are not drawn. The loop rows assemble the loop from the core's
@@ -100,115 +102,121 @@ with fixed seeds.
      - Status
    * - Mid-band gain at 1 kHz
      - 40.2 to 42.2 dB
-     - 40.981 dB
+     - 41.144 dB
      - ff_hot
      - extracted core
      - met
    * - Mid-band gain, mismatch
      - 40.2 to 42.2 dB
-     - 40.966 dB
+     - 41.128 dB
      - ff_hot sample 7
      - extracted core
      - met
    * - Upper -3 dB corner
      - at least 6 kHz
-     - 19.27 kHz
+     - 24.26 kHz
      - ff_hot
      - extracted core
      - met
    * - fHP at the trim code nearest 1 Hz
      - 0.5 to 2 Hz
-     - 0.953 Hz
+     - 0.959 Hz
      - tt
      - extracted core
      - met
    * - fHP trimmed, mismatch
      - 0.5 to 2 Hz
-     - 0.941 Hz
-     - tt sample 2
+     - 0.903 Hz
+     - tt sample 1
      - extracted core
      - met
    * - fHP at code 4 before trim (stretch)
      - none
-     - 0.556 to 0.897 Hz
+     - 0.557 to 0.903 Hz
      - all runs
      - extracted core
      - measured
    * - Input noise, 1 Hz to 10 kHz, electrode included
      - at most 7 uVrms
-     - 6.86 uVrms
+     - 6.85 uVrms
      - ff_hot
+     - extracted core, estimate
+     - met
+   * - Input noise as above at ff, 1.62 V, 70 C
+     - at most 7 uVrms
+     - 6.79 uVrms
+     - ff_hot at 1.62 V
      - extracted core, estimate
      - met
    * - Input noise at typical (stretch)
      - at most 5 uVrms
-     - 5.78 uVrms
+     - 5.59 uVrms
      - tt
      - extracted core, estimate
      - missed
    * - Whole-channel gain after wake-up
      - 40.2 to 42.2 dB
-     - 40.987 dB
+     - 41.150 dB
      - ff_hot
      - extracted core
      - met
    * - Baseline 0.25 to 1.25 ms after release
      - at most 10 mV
-     - 0.070 mV
+     - 0.057 mV
      - ff_hot
      - extracted core
      - met
    * - Baseline after release, mismatch
      - at most 10 mV
-     - 1.22 mV
+     - 1.10 mV
      - tt sample 2
      - extracted core
      - met
    * - Gain after release against AC
      - at most 0.5 dB
-     - 0.005 dB
+     - 0.006 dB
      - ff_hot
      - extracted core
      - met
    * - THD, 8 mVpp at 1 kHz (stretch)
      - at most 1 %
-     - 4.35 %
+     - 4.33 %
      - ss_cold
      - extracted core
      - missed
    * - Active supply current
      - at most 24 uA
-     - 22.69 uA
+     - 22.68 uA
      - tt
      - extracted core
      - met
    * - Power-down supply current
      - at most 50 nA
-     - 0.31 nA
+     - 0.33 nA
      - ff_hot
      - extracted core
      - met
    * - Differential phase margin
      - at least 60 deg
-     - 91.2 deg
+     - 91.0 deg
      - ss_cold
      - schematic loop
      - met
    * - Common-mode phase margin
      - at least 45 deg
-     - 54.8 deg
+     - 53.5 deg
      - tt
      - schematic loop
      - met
    * - Output common mode 0.5 ms after a supply ramp
      - at most 20 mV
-     - 1.22 mV
+     - 1.25 mV
      - ff_hot
      - extracted core
      - met
    * - Model's 1 kHz gain against the transistors
      - at most 0.3 dB
-     - 0.043 dB
+     - 0.045 dB
      - ff_hot
      - model
      - met
@@ -249,9 +257,9 @@ with fixed seeds.
      - layout
      - missed
 
-The noise row is met at every corner. Its make-up at ff_hot is given in
-section 6. The stretch rows for typical noise, THD and area are missed and
-listed in signoff/pending.
+The noise row is met at every corner and at ff, 1.62 V, 70 C. Its make-up
+at ff_hot is given in section 6. The stretch rows for typical noise, THD and
+area are missed and listed in signoff/pending.
 
 4 Typical curves
 ================
@@ -261,8 +269,8 @@ of 2026-12-25 and, for the record, from ``make record``.
 
 .. image:: response.png
 
-The differential response at the default code 4 is 41.13 dB at 1 kHz (tt)
-and falls to -3 dB at 19.3 to 23.1 kHz over the three corners.
+The differential response at the default code 4 is 41.20 dB at 1 kHz (tt)
+and falls to -3 dB at 24.3 to 25.6 kHz over the three corners.
 
 .. image:: trim.png
 
@@ -365,43 +373,46 @@ transient, so every noise figure is an estimate from ``.noise`` at the trim
 code nearest 1 Hz, with two terms added from the same run's operating point:
 the pseudo-resistors' channel noise, 4kT G at the pair's conductance, which
 the kit's model gives only a small part of, and the shot noise of every
-junction on X, which ``.noise`` leaves out. The junction term (trim bench,
-noise_junction_uvrms) is 0.14 uV at tt, 0.03 uV at ss_cold and 1.85 uV at
+junction on X and T, which ``.noise`` leaves out. Both are referred to the
+input through C1 of the simulated capacitor array at the corner (2.30 pF at
+tt, 2.63 pF at ss_cold and 1.99 pF at ff_hot), and a T node's terms through
+C2 / (C2 + C3 + C4) as well. The junction term (trim bench,
+noise_junction_uvrms) is 0.14 uV at tt, 0.02 uV at ss_cold and 2.15 uV at
 ff_hot, where the two thick-oxide p+ diffusions on each X conduct 18.9 fS.
 
 The table below splits the estimate at ff_hot by source. It comes from the
 trim bench with the core's schematic in place of its layout (``signoff sim``
-at ff_hot, 2026-12-25, code 6, fHP 1.05 Hz), because the extracted core has no
-inner device names. Its total is 6.97 uVrms, against 6.86 uVrms on the
-extracted core.
+at ff_hot, 2026-12-25, code 6, fHP 1.07 Hz), because the extracted core has no
+inner device names. Its total is 6.98 uVrms, against 6.85 uVrms on the
+extracted core, where code 6 gives fHP 1.02 Hz.
 
 =================================== =========== ===============
 Source                              Noise       Share of power
 =================================== =========== ===============
-Pseudo-resistors, channel noise     5.01 uVrms  51.7 %
-Input pair M2, M3                   3.38 uVrms  23.5 % (flicker 17.4 %)
-Electrodes, 2 x 10 kOhm             1.95 uVrms  7.9 %
-Junctions on X, shot noise          1.86 uVrms  7.2 %
-NMOS sinks M10, M11                 1.59 uVrms  5.2 % (flicker 2.9 %)
-Sink resistors R1, R2               1.12 uVrms  2.6 %
-NMOS cascodes M8, M9                0.79 uVrms  1.3 %
-Top sources M4, M5 and R4, R5       0.61 uVrms  0.8 %
-Everything else                     0.06 uVrms  below 0.1 %
+Pseudo-resistors, channel noise     5.40 uVrms  59.9 %
+Input pair M2, M3                   2.83 uVrms  16.4 % (flicker 11.7 %)
+Junctions on X and T, shot noise    2.16 uVrms  9.6 %
+Electrodes, 2 x 10 kOhm             1.95 uVrms  7.8 %
+NMOS sinks M10, M11                 1.31 uVrms  3.5 % (flicker 1.9 %)
+Sink resistors R1, R2               0.92 uVrms  1.7 %
+NMOS cascodes M8, M9                0.53 uVrms  0.6 %
+Top sources M4, M5 and R4, R5       0.47 uVrms  0.5 %
+Everything else                     0.09 uVrms  below 0.1 %
 =================================== =========== ===============
 
 The noise efficiency factor of the channel, NEF = v_n (2 I / (pi U_T 4kT B))^1/2
-with I the active supply current (22.69 uA) and B the band of 1 Hz to
+with I the active supply current (22.68 uA) and B the band of 1 Hz to
 10 kHz, is given below at tt from the sign-off run's trim bench, in which the
-electrodes carry 22.5 % of the ``.noise`` power. The pseudo-resistors alone
+electrodes carry 27.2 % of the ``.noise`` power. The pseudo-resistors alone
 set a floor of NEF 8.0, so the channel's NEF can fall only through the OTA
 and the current.
 
 ======================================== =========== =====
 Noise taken                              v_n         NEF
 ======================================== =========== =====
-Estimate, electrodes included            5.78 uVrms  10.6
-Estimate, electrodes left out            5.49 uVrms  10.1
-``.noise`` of the OTA alone              3.35 uVrms  6.1
+Estimate, electrodes included            5.59 uVrms  10.3
+Estimate, electrodes left out            5.28 uVrms  9.7
+``.noise`` of the OTA alone              2.97 uVrms  5.4
 ======================================== =========== =====
 
 ``make noise-temperature`` gives the estimate at tt process and 1.8 V
@@ -411,10 +422,10 @@ up to 70 C at both tt and ff process.
 =========== ================
 Temperature Input noise
 =========== ================
-27 C        5.78 uVrms
-37 C        5.88 uVrms
-50 C        6.23 uVrms
-70 C        6.67 uVrms
+27 C        5.59 uVrms
+37 C        5.66 uVrms
+50 C        6.01 uVrms
+70 C        6.43 uVrms
 =========== ================
 
 When fast-settle opens, the charge on X is sampled. Its kT/C on about
@@ -455,21 +466,21 @@ idd_on, idd_off              bias, gate bias, OTA and CMFB, awake and asleep
 ============================ ===================================================
 
 The model bench runs the model and the channel on the same electrodes and
-loads at each corner. Its figures in the CI run of 2026-12-25 are given
+loads at each corner. Its figures in the sign-off run of 2026-12-25 are given
 below. The transistors' noise is plain ``.noise``, and so is the model's
 column beside it. The worst error of the model's noise density against the
-transistors' from 10 Hz to 10 kHz (noise_density_error_pct) is +2.2 % at
-every corner, with the model above.
+transistors' from 10 Hz to 10 kHz (noise_density_error_pct) is +2.6 %, +2.4 %
+and +2.9 % at tt, ss_cold and ff_hot, with the model above.
 
 ======= =========== =============== =============== ================= ================
 Corner  Gain error  fLP, model /    fHP, model /    Noise, model /    Model noise with
                     transistors     transistors     transistors       PR and junctions
 ======= =========== =============== =============== ================= ================
-tt      0.033 dB    21.83 / 22.02   0.984 / 0.952   3.87 / 3.81 uV    5.80 uV
+tt      0.034 dB    25.35 / 25.57   0.991 / 0.958   3.54 / 3.48 uV    5.58 uV
                     kHz             Hz (code 6)
-ss_cold 0.026 dB    22.86 / 23.08   1.004 / 0.989   3.45 / 3.39 uV    5.20 uV
+ss_cold 0.020 dB    24.94 / 25.18   1.008 / 0.991   3.28 / 3.23 uV    5.09 uV
                     kHz             Hz (code 8)
-ff_hot  0.043 dB    19.13 / 19.26   1.053 / 1.002   4.61 / 4.53 uV    7.14 uV
+ff_hot  0.045 dB    24.06 / 24.26   1.073 / 1.020   4.01 / 3.92 uV    6.77 uV
                     kHz             Hz (code 6)
 ======= =========== =============== =============== ================= ================
 

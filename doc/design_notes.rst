@@ -117,6 +117,32 @@ for the first build's OTA.
   the 1 mV offset now gives a baseline of 0.98 mV (scratch decks of one
   channel in ngspice, not committed). A hold of 40 us at ss_cold still
   leaves 5.1 mV.
+* **Noise at ff_hot with the array's own C1.** The trim bench referred the
+  junction and pseudo-resistor terms to the input through C1 = 2.3 pF, but
+  the extracted array's C1 is 1.99 pF at ff_hot, the kit's low MIM corner.
+  The pseudo-resistor term goes as 1/C1 and the junction term as 1/C1^2, so
+  the estimate there read 6.86 uV where it is 7.20 uV (``signoff sim`` of
+  the trim bench at ff_hot, extracted core, 2026-12-25). Counting the tee
+  pair and the junctions on T as well gives 7.22 uV, and 7.10 uV at ff,
+  1.62 V, 70 C. Cause: at 70 C with C1 low, the
+  feedback pair's channel noise alone is 5.2 uV when fHP is held near 1 Hz,
+  which leaves 4.7 uV for the OTA, the electrodes and the junctions on X,
+  and they summed 5.0 uV. Fix: the bench reads C1, C2, C3 and C4 of the
+  simulated array at the corner, and the input pair's well is tied to VDD
+  in place of the tail. The reverse-biased well takes the pair's gate
+  capacitance at ff_hot from 0.87 to 0.61 pF and its gm from 181 to 201 uS,
+  so the OTA's noise gain (C1 + C2 + Cin)/C1 falls from about 1.56 to 1.44 and
+  .noise on the extracted core from 4.53 to 3.92 uV. The estimate at ff_hot
+  is then 6.85 uV and at ff, 1.62 V, 6.79 uV. The tail rises to 1.18 V at
+  ss_cold, which leaves the tail source 0.28 V against 0.10 V of VDSsat.
+* **Sink degeneration again.** Two further attempts at the sinks' noise,
+  both on the schematic with the pair's well at VDD, were left out. R1 and
+  R2 1.4 times longer alone put the output common mode 30 mV above VCM at
+  ff_hot, because the CMFB diode's resistor no longer matched, and fHP at
+  code 0 rose from 0.18 to 0.50 Hz. With the CMFB's R1 and R4 1.4 times
+  longer as well, .noise at ff_hot fell from 3.86 to 3.77 uV, but the loop
+  bench found right-half-plane poles in the common-mode loop at tt and
+  ss_cold, as with the doubled resistors before.
 
 Pseudo-resistors and gate bias (pocna_pseudores, pocna_gatebias)
 ----------------------------------------------------------------
@@ -254,6 +280,12 @@ Benches
   under the band's peak and the post with fHP 3 dB under the gain at 1 kHz.
   Codes 5 and 6 then stood 0.028 and 0.032 decades from 1 Hz. Fix: the post
   refers fHP to the peak as well.
+* **Trim code chosen twice, at a tie.** With the pair's well at VDD, samples
+  1 and 5 of the ten at tt failed in the trim post again. Codes 4 and 5 of
+  sample 1 stood 0.0442 and 0.0439 decades from 1 Hz by the post's reading,
+  while the deck's meas, which interpolates the same sweep about 0.1 % apart
+  in fHP, ranked them the other way. Fix: where the deck's code lies within
+  0.002 decades of the nearest, the post keeps it and says so.
 * **Magic exits 0 on a script error.** A layout script with a missing brace
   left the previous GDS in place and ``make layout`` reported success.
   Fix: each layout rule deletes its GDS before Magic runs, so a failed
@@ -275,6 +307,11 @@ Benches
   so the OTA's share carries the difference. As drawn, Magic extracts
   pd = 0.71 um for each device on X (0.58 um of field edge), and the
   extracted core gives 18.9 fS (trim bench, ff_hot, extracted core).
+* **Records in a fresh clone.** ``make settling``, ``make noise-temperature``
+  and ``make record`` wrote their logs into build/signoff before anything
+  had made it, so in a fresh clone every run ended at the shell's redirect
+  with exit status 2 and the records held no figure. Fix: each record target
+  makes build/signoff first.
 
 Drawn core (layout/)
 --------------------

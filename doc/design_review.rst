@@ -56,9 +56,9 @@ The findings are listed in the table below.
      - trim bench at tt and ff_hot: noise_share_{group}_pct from each
        device's .noise contribution, and noise_pr_channel_uvrms, the
        pseudo-resistors' channel noise that .noise leaves out (design notes).
-       Signoff run of signoff/pocna.toml, schematic: 4.77 uV at tt and
-       4.68 uV at ff_hot; the total estimate noise_estimated_uvrms is 6.86 uV
-       at ff_hot
+       Signoff run of signoff/pocna.toml, extracted core: 4.37 uV at tt
+       and 5.19 uV at ff_hot; the total estimate noise_estimated_uvrms is
+       6.85 uV at ff_hot
    * - R3
      - ngspice's .noise gives junctions no shot noise. A contacted X diffusion at
        70 C would add about 17 uV in silicon.
@@ -205,7 +205,7 @@ The findings are listed in the table below.
        and mismatch-gain rows, run on the channel with the extracted core
      - signoff/pocna_core.toml: core_gain_mismatch, core_bandwidth and
        core_noise on the channel with the extracted core. core_noise is
-       6.86 uV at ff_hot (trim bench, 2026-12-25)
+       6.85 uV at ff_hot (trim bench, 2026-12-25)
 
 3 Review of the first build and of the revised plan
 ===================================================
@@ -243,8 +243,8 @@ finding with the fix taken and the run that shows it.
      - The rows noise, noise_typical and core_noise judge
        noise_estimated_uvrms, .noise with both terms added from the
        operating point
-     - trim bench on the extracted core: 5.78 uV at tt, 5.43 uV at
-       ss_cold and 6.86 uV at ff_hot (``signoff sim``, 2026-12-25)
+     - trim bench on the extracted core: 5.59 uV at tt, 5.12 uV at
+       ss_cold and 6.85 uV at ff_hot (``signoff run``, 2026-12-25)
    * - L3
      - The DAC sink's drain junction drew 52 fA from VPR at ff_hot, 30 % of
        the DAC current at code 0.
@@ -282,11 +282,11 @@ finding with the fix taken and the run that shows it.
        straight stripe, M unwired between the gates), the replica of the
        same unit, and first a two-finger LVT fast-settle switch with X
        between its fingers, since N2 a thick one in the same stripe
-     - core_noise and noise at every corner: 6.86 uV at ff_hot (trim bench
-       on the extracted core, 2026-12-25), from 18.9 fS on X. With the LVT
+     - core_noise and noise at every corner: 6.85 uV at ff_hot (trim bench
+       on the extracted core, 2026-12-25), with 18.9 fS on X. With the LVT
        switch it was 9.37 uV (CI, 2026-12-24); the switch variants of that
        time are in doc/runs/noise-attempts.txt. ``make
-       noise-temperature``: 6.67 uV at tt process and 70 C
+       noise-temperature``: 6.43 uV at tt process and 70 C
    * - L7
      - With VPR and VCM held behind switches, the diode-connected replica and
        the DAC's cascode still passed current between them, about 50 mV of
@@ -466,10 +466,10 @@ blocks, on 2026-12-25.
        900/0.45, so the sinks' and top sources' noise falls as 1/gm1^2. The
        top sources carry 1 uA each through 830 kOhm of degeneration. The X
        node carries only thick-oxide p+ (N2)
-     - trim bench: noise_estimated_uvrms 5.43, 5.78 and 6.86 uV at
-       ss_cold, tt and ff_hot, from .noise 3.39, 3.81 and 4.53 uV, the X
-       junction 0.03, 0.14 and 1.85 uV and the pseudo-resistor channel
-       4.23, 4.35 and 4.80 uV. ``make noise-temperature``: 6.67 uV at tt
+     - trim bench: noise_estimated_uvrms 5.12, 5.59 and 6.85 uV at
+       ss_cold, tt and ff_hot, from .noise 3.23, 3.48 and 3.92 uV, the
+       junctions 0.02, 0.14 and 2.15 uV and the pseudo-resistor channel
+       3.97, 4.37 and 5.19 uV. ``make noise-temperature``: 6.43 uV at tt
        process and 70 C
    * - N2
      - The LVT fast-settle switch's X diffusion conducts 201 fS at ff_hot. A
@@ -491,7 +491,7 @@ blocks, on 2026-12-25.
        own extraction of the core ($SIGNOFF_NETLIST) and fails on a core
        without extracted capacitance
      - loop bench at ff_hot: 364 and 361 fF on OUTP and OUTN, 230 fF on
-       XP, pm_cm 54.9 degrees; tests/test_wire_loads.py
+       XP, pm_cm 53.6 degrees; tests/test_wire_loads.py
    * - N4
      - The records were run on a core older than the one they describe.
      - Records out of date
@@ -512,6 +512,12 @@ blocks, on 2026-12-25.
      - The datasheet gives NEF with and without the electrodes, from the
        sign-off run's noise and supply current
      - datasheet, section 6
+   * - N7
+     - Referred through 2.3 pF, not the array's 1.99 pF, the estimate at
+       ff_hot read 6.86 for 7.22 uV.
+     - The noise row missed
+     - C1 read at each corner. Pair's well at VDD
+     - noise and noise_low_supply
 
 6 Review of the fast-settle switch scheme and the VCM keeper
 ============================================================

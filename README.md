@@ -17,43 +17,44 @@ Pocna is one channel of a band-pass neural recording amplifier for SKY130, built
 
 ## Results
 
-Every figure in the table below is from one run, the `signoff run signoff/pocna.toml` of `make test` in CI on a clean clone on 2026-12-25. The core pocna_core is its drawn layout, extracted with capacitance only. pocna_bias, pocna_gatebias and pocna_fsgate are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the net capacitances of the run's own extraction lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). Mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. The last line of that run was SIGNOFF PASS, and so was that of `signoff run signoff/pocna_core.toml` in the same CI run. The datasheet, doc/datasheet.rst, gives the same figures with the curves, the timing and the limits of use.
+Every figure in the table below is from one run of `signoff run signoff/pocna.toml` on 2026-12-25, except the trimmed fHP over mismatch, which comes from `signoff sim signoff/pocna.toml trim --corner tt` on the same design, after a fix to the trim post at a tie between two codes (design notes). The core pocna_core is its drawn layout, extracted with capacitance only. pocna_bias, pocna_gatebias and pocna_fsgate are not drawn yet and are simulated from their schematics. The loop bench assembles the loop from the core's leaf schematics with the net capacitances of the run's own extraction lumped to ground, because its probe sits inside the core, so its rows are marked schematic. In the wake bench the sequencer acts through ngspice's d_cosim. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C). Mismatch rows run 10 samples at tt (the gain at all three corners), the wake baseline 6. `make test` runs the same command in CI, which passes only if its last line and that of `signoff run signoff/pocna_core.toml` are SIGNOFF PASS. The datasheet, doc/datasheet.rst, gives the same figures with the curves, the timing and the limits of use.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 40.981 dB | ff_hot | 40.981 to 41.178 | extracted core | met |
-| Mid-band gain, mismatch | 40.2 to 42.2 dB | 40.966 dB | ff_hot sample 7 | 40.966 to 41.186 | extracted core | met |
-| Upper -3 dB corner | at least 6 kHz | 19.27 kHz | ff_hot | 19.27 to 23.10 kHz | extracted core | met |
-| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.953 Hz | tt | 0.953 to 1.002 | extracted core | met |
-| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.941 Hz | tt sample 2 | 0.941 to 1.094 | extracted core | met |
-| fHP at the default code, before trim (stretch) | none | | | 0.556 to 0.693 Hz; mismatch 0.639 to 0.897 | extracted core | measured |
-| Input noise, 1 Hz to 10 kHz, .noise with the junction and pseudo-resistor channel noise added | at most 7 uVrms | 6.86 uVrms | ff_hot | 5.43 to 6.86 | extracted core | met |
-| Input noise at typical (stretch) | at most 5 uVrms | 5.78 uVrms | tt | | extracted core | missed |
-| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 41.138 dB | tt | | extracted core | met |
-| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 40.987 dB | ff_hot | 40.987 to 41.183 | extracted core | met |
-| Baseline after release | at most 10 mV | 0.070 mV | ff_hot | 0.016 to 0.070 | extracted core | met |
-| Baseline after release, mismatch | at most 10 mV | 1.22 mV | tt sample 2 | 0.56 to 1.22 | extracted core | met |
-| Gain after release against AC | at most 0.5 dB | 0.005 dB | ff_hot | 0.003 to 0.005 | extracted core | met |
-| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 4.35 % | ss_cold | 0.70 to 4.35 | extracted core | missed |
-| Active supply current of the channel; the host's 1 uA bias current is not in it | at most 24 uA | 22.69 uA | tt | | extracted core | met |
-| Power-down supply current | at most 50 nA | 0.31 nA | ff_hot | | extracted core | met |
-| Differential phase margin | at least 60 deg | 91.2 deg | ss_cold | 91.2 to 93.5 | schematic | met |
-| Common-mode phase margin | at least 45 deg | 54.8 deg | tt | 54.8 to 54.9 | schematic | met |
-| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 1.22 mV | ff_hot | 0.27 to 1.22 | extracted core | met |
-| Model's 1 kHz gain against transistors | at most 0.3 dB | 0.043 dB | ff_hot | 0.026 to 0.043 | model | met |
+| Mid-band gain at 1 kHz | 40.2 to 42.2 dB | 41.144 dB | ff_hot | 41.144 to 41.209 | extracted core | met |
+| Mid-band gain, mismatch | 40.2 to 42.2 dB | 41.128 dB | ff_hot sample 7 | 41.128 to 41.217 | extracted core | met |
+| Upper -3 dB corner | at least 6 kHz | 24.26 kHz | ff_hot | 24.26 to 25.57 kHz | extracted core | met |
+| fHP at the trim code nearest 1 Hz | 0.5 to 2 Hz | 0.959 Hz | tt | 0.959 to 1.020 | extracted core | met |
+| fHP trimmed, mismatch | 0.5 to 2 Hz | 0.903 Hz | tt sample 1 | 0.903 to 1.059 | extracted core | met |
+| fHP at the default code, before trim (stretch) | none | | | 0.557 to 0.704 Hz; mismatch 0.642 to 0.903 | extracted core | measured |
+| Input noise, 1 Hz to 10 kHz, .noise with the junction and pseudo-resistor channel noise added | at most 7 uVrms | 6.85 uVrms | ff_hot | 5.12 to 6.85 | extracted core | met |
+| Input noise as above at ff, 1.62 V, 70 C | at most 7 uVrms | 6.79 uVrms | ff_hot at 1.62 V | | extracted core | met |
+| Input noise at typical (stretch) | at most 5 uVrms | 5.59 uVrms | tt | | extracted core | missed |
+| Whole-channel gain after wake-up, typical | 40.2 to 42.2 dB | 41.205 dB | tt | | extracted core | met |
+| Whole-channel gain after wake-up | 40.2 to 42.2 dB | 41.150 dB | ff_hot | 41.150 to 41.213 | extracted core | met |
+| Baseline after release | at most 10 mV | 0.057 mV | ff_hot | 0.019 to 0.057 | extracted core | met |
+| Baseline after release, mismatch | at most 10 mV | 1.10 mV | tt sample 2 | 0.52 to 1.10 | extracted core | met |
+| Gain after release against AC | at most 0.5 dB | 0.006 dB | ff_hot | 0.003 to 0.006 | extracted core | met |
+| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 4.33 % | ss_cold | 0.62 to 4.33 | extracted core | missed |
+| Active supply current of the channel; the host's 1 uA bias current is not in it | at most 24 uA | 22.68 uA | tt | | extracted core | met |
+| Power-down supply current | at most 50 nA | 0.33 nA | ff_hot | | extracted core | met |
+| Differential phase margin | at least 60 deg | 91.0 deg | ss_cold | 91.0 to 92.1 | schematic | met |
+| Common-mode phase margin | at least 45 deg | 53.5 deg | tt | 53.5 to 53.6 | schematic | met |
+| Output common mode 0.5 ms after a supply ramp | at most 20 mV | 1.25 mV | ff_hot | 0.32 to 1.25 | extracted core | met |
+| Model's 1 kHz gain against transistors | at most 0.3 dB | 0.045 dB | ff_hot | 0.020 to 0.045 | model | met |
 | Sequencer testbench failures | 0 | 0 | Icarus | | RTL | met |
 | Unknown sequencer outputs after reset | 0 | 0 | Icarus | | RTL | met |
 | Sequencer violations after detailed routing | 0 | 0 | flow | | routed sequencer | met |
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 5998.1 ns | flow | | routed sequencer | met |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.203 ns | flow | | routed sequencer | met |
 
-The noise is met at every corner. At ff_hot the 6.86 uVrms are .noise of the OTA and electrodes (4.53 uV), the shot noise of the junctions on X (1.85 uV from 18.9 fS of thick-oxide p+) and the pseudo-resistors' channel noise (4.80 uV), which the trim bench adds because .noise gives junctions no shot noise and the kit's model gives the pseudo-resistors only a small part of theirs (design review L2 and N1). `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-25): 5.78, 5.88, 6.23 and 6.67 uVrms at 27, 37, 50 and 70 C. THD is a stretch row and misses for the cause given in the design notes. At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
+The noise is met at every corner and at ff, 1.62 V, 70 C. At ff_hot the 6.85 uVrms are .noise of the OTA and electrodes (3.92 uV), the shot noise of the junctions on X and T (2.15 uV, from 18.9 fS of thick-oxide p+ on each X) and the pseudo-resistors' channel noise (5.19 uV), which the trim bench adds because .noise gives junctions no shot noise and the kit's model gives the pseudo-resistors only a small part of theirs (design review L2 and N1). Both added terms are referred to the input through C1 of the simulated capacitor array at the corner, which is 1.99 pF at ff_hot, the kit's low MIM corner (design review N7). The input pair's well is tied to VDD, which keeps its gate capacitance and with it the OTA's share of the noise low enough for that corner. `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-25): 5.59, 5.66, 6.01 and 6.43 uVrms at 27, 37, 50 and 70 C. THD is a stretch row and misses for the cause given in the design notes. At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
 
 ### Drawn core
 
 ![The drawn core](doc/layout.png)
 
-The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. Each pseudo-resistor and its thick-oxide switch are one straight stripe, so the OTA input X is the one contacted diffusion that the two devices share (ad 0.0609 um2 and pd 0.71 um each). The capacitor array is common centroid in both directions, and the OTA's rows end in dummies. In the CI run of 2026-12-25 DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction passed, the extracted rows gave a gain of 40.98 to 41.18 dB at the three corners (40.97 to 41.19 dB over 10 mismatch samples at each), an upper corner of at least 19.3 kHz and a noise estimate of at most 6.86 uVrms, and the configuration ended SIGNOFF PASS. The core is 194.8 by 545.7 um (106,306 um2), which misses the 20,000 um2 stretch row core_area. The picture above is rendered by `make doc/layout.png` from the GDS that `make layout` writes.
+The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-settle switches) is drawn by the Magic scripts in layout/ and signed off by `signoff run signoff/pocna_core.toml`, which runs DRC, LVS and a capacitance extraction and then the ac and trim benches on the channel with the extracted core. Each pseudo-resistor and its thick-oxide switch are one straight stripe, so the OTA input X is the one contacted diffusion that the two devices share (ad 0.0609 um2 and pd 0.71 um each). The capacitor array is common centroid in both directions, and the OTA's rows end in dummies. In its run of 2026-12-25 DRC (Magic's full rules and the kit's KLayout deck), LVS and extraction passed, the extracted rows gave a gain of 41.14 to 41.21 dB at the three corners (41.13 to 41.22 dB over 10 mismatch samples at each), an upper corner of at least 24.3 kHz and a noise estimate of at most 6.85 uVrms, and the configuration ended SIGNOFF PASS. The core is 194.8 by 545.7 um (106,306 um2), which misses the 20,000 um2 stretch row core_area. The picture above is rendered by `make doc/layout.png` from the GDS that `make layout` writes.
 
 ### Power-down and wake-up
 
@@ -69,13 +70,13 @@ The goal is 5 mV. The first wake after power-up takes seconds, because the DAC c
 
 ### Model and record
 
-The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the CI run its 1 kHz gain was within 0.026 to 0.043 dB of the transistors, its fLP within 1.0 %, and its plain noise at most 1.7 % above theirs, with a worst density error of +2.2 % from 10 Hz to 10 kHz (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt, 2026-12-25) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 48 ms after the step, and the model ends the 20 ms at -0.133 V against -0.157 V for the transistors. The model's negative swing just after the step is far smaller than the transistors' (-0.19 V against -0.96 V).
+The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the run of 2026-12-25 its 1 kHz gain was within 0.020 to 0.045 dB of the transistors, its fLP within 1.0 %, and its plain noise at most 2.2 % above theirs, with a worst density error of +2.9 % from 10 Hz to 10 kHz (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt, 2026-12-25) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 48 ms after the step, and the model ends the 20 ms at -0.133 V against -0.157 V for the transistors. The model's negative swing just after the step is far smaller than the transistors' (-0.19 V against -0.96 V).
 
 ![The 10 s record and the step](doc/record.png)
 
 ### Sequencer
 
-The self-checking testbench and the reset test of rtl/pocna_wake.sv run in Icarus as the command bench logic (1853 checks, 0 failures; 5031 output samples after reset, none unknown). flow/run.py takes the sequencer through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5 % derate: 56 cells, a die of 46.25 by 46.25 um, no routing violation, a worst setup slack of 5998.1 ns and a worst hold slack of 0.203 ns (CI run of 2026-12-25). The flow's `make lvs` fails as installed and is not run.
+The self-checking testbench and the reset test of rtl/pocna_wake.sv run in Icarus as the command bench logic (1853 checks, 0 failures; 5031 output samples after reset, none unknown). flow/run.py takes the sequencer through the kit's stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5 % derate: 56 cells, a die of 46.25 by 46.25 um, no routing violation, a worst setup slack of 5998.1 ns and a worst hold slack of 0.203 ns (sign-off run of 2026-12-25). The flow's `make lvs` fails as installed and is not run.
 
 ### Crossings
 
@@ -102,7 +103,7 @@ Runs outside CI, whose results are kept in doc/runs/ or build/:
 |---|---|
 | `make wake-release` | the wake bench at tt with the sine started at release (design review R7), recorded in doc/runs/wake-release.txt |
 | `make replica` | the replica against the pseudo-resistor at tt, ss_cold and ff_hot (design review R11), recorded in doc/runs/replica.txt |
-| `make crossings` | the ac, supply, loop and startup benches at the four crossings of the ranges, recorded in doc/runs/crossings.txt |
+| `make crossings` | the ac, supply, loop, startup and trim benches at the four crossings of the ranges, recorded in doc/runs/crossings.txt |
 | `make settling` | VCM - VPR after release from 10 ms and 1 s sleeps and from power-up, at the three corners, recorded in doc/runs/settling.txt |
 | `make duty-cycle` | 25 cycles of 2 ms asleep at several awake times and corners (design review H1), recorded in doc/runs/duty-cycle.txt |
 | `make noise-temperature` | the noise estimate at tt process and 1.8 V for 27, 37, 50 and 70 C, recorded in doc/runs/noise-temperature.txt |
