@@ -144,7 +144,7 @@ if deck_code != chosen.key:
                  "gives the fHP nearest 1 Hz")
     print(f"note: codes {deck_code} and {chosen.key} lie {deck_distance:.4f} and {best_distance:.4f} "
           f"decades from 1 Hz, a tie within {TIE_DECADES} decades, so the deck's code {deck_code} stands")
-    chosen = type(chosen)(deck_code, fhp[deck_code])
+    chosen = chosen._replace(key=deck_code, value=fhp[deck_code])
 noise = log_values(folder, "trim_noise")[None]
 mid_gain = peak_gain[chosen.key]
 
