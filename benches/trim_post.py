@@ -12,7 +12,7 @@ from _capacitors import capacitance, capacitors_between
 from _junctions import (CORE, flat_devices, junction_conductance, junctions_on, middle_nets,
                         run_header, simulated_subcircuits)
 from _run import log_values, report, run_folder
-from pocna import MeasurementError, edge_frequency, nearest, read_wrdata
+from pocna import MeasurementError, edge_frequency, nearest, nearest_keeping, read_wrdata
 
 CODES = range(16)
 DEFAULT_CODE = 4
@@ -132,19 +132,15 @@ if len(set(shifts.values())) != 1:
 # about 0.1 % in fHP, so two codes almost equally far from 1 Hz can be
 # ranked apart. Within TIE_DECADES the deck's code stands.
 TIE_DECADES = 0.002
-chosen = nearest(fhp, 1.0, log=True)
+best = nearest(fhp, 1.0, log=True)
 deck_code = log_values(folder, "trim_noise_code").get(None)
-if deck_code != chosen.key:
-    if deck_code not in fhp:
-        sys.exit(f"error: the deck ran .noise at code {deck_code}, which gives no fHP here")
-    deck_code = int(deck_code)
-    deck_distance, best_distance = (abs(math.log10(fhp[code])) for code in (deck_code, chosen.key))
-    if deck_distance - best_distance > TIE_DECADES:
-        sys.exit(f"error: the deck ran .noise at code {deck_code}, but code {chosen.key} "
-                 "gives the fHP nearest 1 Hz")
-    print(f"note: codes {deck_code} and {chosen.key} lie {deck_distance:.4f} and {best_distance:.4f} "
-          f"decades from 1 Hz, a tie within {TIE_DECADES} decades, so the deck's code {deck_code} stands")
-    chosen = chosen._replace(key=deck_code, value=fhp[deck_code])
+try:
+    chosen = nearest_keeping(fhp, 1.0, int(deck_code), TIE_DECADES, log=True)
+except MeasurementError as error:
+    sys.exit(f"error: the deck ran .noise at a code that is not the nearest 1 Hz: {error}")
+if chosen.key != best.key:
+    print(f"note: codes {chosen.key} and {best.key} stand within {TIE_DECADES} decades of each "
+          f"other from 1 Hz, so the deck's code {chosen.key} stands")
 noise = log_values(folder, "trim_noise")[None]
 mid_gain = peak_gain[chosen.key]
 

@@ -48,6 +48,27 @@ def nearest(values, target: float, log: bool = False) -> Pick:
     return Pick(keys[index], float(array[index]))
 
 
+def nearest_keeping(values, target: float, kept, tolerance: float, log: bool = False) -> Pick:
+    """The result at key kept where it stands within tolerance of the nearest.
+
+    Distances are differences, or ratios in decades when log is set. Where
+    kept stands farther than that, the comparison fails, naming both keys.
+    """
+    keys, array = _entries(values)
+    tolerance = finite_number("tolerance", tolerance)
+    if tolerance < 0.0:
+        raise MeasurementError(f"tolerance must not be negative, got {tolerance}")
+    if kept not in keys:
+        raise MeasurementError(f"{kept!r} is not among the results")
+    distance = _distance(array, target, log) / (np.log(10.0) if log else 1.0)
+    best = int(np.argmin(distance))
+    index = keys.index(kept)
+    if distance[index] - distance[best] > tolerance:
+        raise MeasurementError(f"{kept!r} stands {distance[index]:.4g} from {target}, "
+                               f"but {keys[best]!r} stands {distance[best]:.4g}")
+    return Pick(keys[index], float(array[index]))
+
+
 def _entries(values) -> tuple[list, np.ndarray]:
     if isinstance(values, Mapping):
         keys = list(values)

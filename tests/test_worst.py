@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from pocna import MeasurementError, nearest, worst
+from pocna import MeasurementError, nearest, nearest_keeping, worst
 
 
 @pytest.mark.parametrize("values", [[40.9, 40.3, 41.6], [41.6, 40.3, 40.9], [40.3, 41.6, 40.9]])
@@ -61,3 +61,42 @@ def test_bad_input_is_refused():
         worst(["1.0", "2.0"], "lowest")
     with pytest.raises(MeasurementError, match="positive"):
         nearest([0.0, 2.0], 1.0, log=True)
+
+
+# ---- Keeping a near tie -------------------------------------------------------
+# Codes 4 and 5 of one trim run stand 0.0442 and 0.0439 decades from 1 Hz.
+@pytest.mark.parametrize("codes", [{4: 0.903256, 5: 1.10633}, {5: 1.10633, 4: 0.903256}])
+def test_kept_within_tolerance(codes):
+    assert nearest_keeping(codes, 1.0, 4, 0.002, log=True) == (4, 0.903256)
+    assert nearest_keeping(codes, 1.0, 5, 0.002, log=True) == (5, 1.10633)
+
+
+@pytest.mark.parametrize("codes", [{3: 0.795, 4: 0.903256}, {4: 0.903256, 3: 0.795}])
+def test_kept_beyond_tolerance_fails(codes):
+    assert nearest_keeping(codes, 1.0, 4, 0.002, log=True).key == 4
+    with pytest.raises(MeasurementError, match="stands"):
+        nearest_keeping(codes, 1.0, 3, 0.002, log=True)
+
+
+def test_tolerance_in_decades_not_natural_log():
+    # 0.0003 decades apart: inside 0.0005 decades, though 0.0007 in natural log
+    codes = {4: 0.903256, 5: 1.10633}
+    assert nearest_keeping(codes, 1.0, 4, 0.0005, log=True).key == 4
+    with pytest.raises(MeasurementError):
+        nearest_keeping(codes, 1.0, 4, 0.0002, log=True)
+
+
+def test_kept_key_missing_fails():
+    with pytest.raises(MeasurementError, match="not among"):
+        nearest_keeping({4: 0.9, 5: 1.1}, 1.0, 6, 0.002, log=True)
+
+
+@pytest.mark.parametrize("values", [{4: math.nan, 5: 1.1}, {4: 0.9, 5: -1.1}])
+def test_garbled_results_fail(values):
+    with pytest.raises(MeasurementError):
+        nearest_keeping(values, 1.0, 5, 0.002, log=True)
+
+
+def test_negative_tolerance_fails():
+    with pytest.raises(MeasurementError, match="negative"):
+        nearest_keeping({4: 0.9, 5: 1.1}, 1.0, 5, -0.1, log=True)
