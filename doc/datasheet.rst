@@ -331,9 +331,9 @@ of VCM - VPR 1 ms after release in the table below, against a goal of 5 mV.
 ======= ================== ================= ===========================
 Corner  After 10 ms asleep After 1 s asleep  Cold start to within 5 mV
 ======= ================== ================= ===========================
-tt      -1.39 mV           -1.93 mV          2.52 s
-ss_cold -1.08 mV           -2.62 mV          4.34 s
-ff_hot  -0.36 mV           -2.06 mV          0.96 s
+tt      -1.40 mV           -1.95 mV          2.52 s
+ss_cold -1.08 mV           -2.60 mV          4.34 s
+ff_hot  -0.37 mV           -2.06 mV          0.96 s
 ======= ================== ================= ===========================
 
 The same record gives VCM and the channel after the 1 s sleep in the table
@@ -343,9 +343,9 @@ below. The baseline and gain come from the wake bench's sine fit 0.25 to
 ======= ===================== =============== =================
 Corner  VCM at release        Baseline error  Gain error
 ======= ===================== =============== =================
-tt      +0.13 mV from awake   0.019 mV        0.005 dB
-ss_cold +4.55 mV from awake   0.006 mV        0.005 dB
-ff_hot  -4.29 mV from awake   0.045 mV        0.007 dB
+tt      +0.13 mV from awake   0.011 mV        0.002 dB
+ss_cold +4.55 mV from awake   0.005 mV        0.004 dB
+ff_hot  -4.29 mV from awake   0.038 mV        0.007 dB
 ======= ===================== =============== =================
 
 The following limits of use apply.

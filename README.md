@@ -58,13 +58,13 @@ The core (OTA, CMFB, capacitor array, four pseudo-resistors with their fast-sett
 
 ### Power-down and wake-up
 
-In power-down the host's bias current flows through a copy of the VCM diode, so VCM stays near its awake value and the pseudo-resistors' wells do not collapse during a sleep. The host must keep IBIAS flowing through power-down. The gate bias holds VCM - VPR, the pseudo-resistors' gate drive, on the replica's gates and a 4 pF MIM capacitor through power-down and fast-settle, so fHP is at its trimmed value soon after release. `make settling` (doc/runs/settling.txt, 2026-12-25, extracted core) gives the error of VCM - VPR 1 ms after release below. Through the 1 s sleep VCM stays within 4.6 mV of its awake value at the three corners, and after it the baseline is at most 0.045 mV and the gain within 0.007 dB of its AC value.
+In power-down the host's bias current flows through a copy of the VCM diode, so VCM stays near its awake value and the pseudo-resistors' wells do not collapse during a sleep. The host must keep IBIAS flowing through power-down. The gate bias holds VCM - VPR, the pseudo-resistors' gate drive, on the replica's gates and a 4 pF MIM capacitor through power-down and fast-settle, so fHP is at its trimmed value soon after release. `make settling` (doc/runs/settling.txt, 2026-12-25, extracted core) gives the error of VCM - VPR 1 ms after release below. Through the 1 s sleep VCM stays within 4.6 mV of its awake value at the three corners, and after it the baseline is at most 0.038 mV and the gain within 0.007 dB of its AC value.
 
 | Corner | After a 10 ms sleep | After a 1 s sleep | Cold start to within 5 mV |
 |---|---|---|---|
-| tt | -1.39 mV | -1.93 mV | 2.52 s |
-| ss_cold | -1.08 mV | -2.62 mV | 4.34 s |
-| ff_hot | -0.36 mV | -2.06 mV | 0.96 s |
+| tt | -1.40 mV | -1.95 mV | 2.52 s |
+| ss_cold | -1.08 mV | -2.60 mV | 4.34 s |
+| ff_hot | -0.37 mV | -2.06 mV | 0.96 s |
 
 The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 8 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, 2026-12-25). The wake rows are signed off with settle = 8 at 100 kHz. A shorter setting is not recommended, because the loop through the closed fast-settle switches rings for tens of microseconds after en rises at ss_cold, and a hold of 40 us leaves 5.1 mV of baseline there (design review W2).
 
