@@ -434,7 +434,7 @@ the input), a random baseline offset that the noiseless transient cannot
 show. The input present at the fast-settle edge is frozen on C1 as well and
 moves the baseline by 115 times that sample. The wake bench therefore crosses
 zero at the edge. With the sine started at release instead, the baseline
-error is 32.0 mV at tt (``make wake-release``, doc/runs/wake-release.txt,
+error is 32.3 mV at tt (``make wake-release``, doc/runs/wake-release.txt,
 2026-12-25).
 
 7 Verilog-A model
