@@ -153,15 +153,17 @@ settling: build
 
 # VCM - VPR after 25 cycles of 2 ms asleep (design review H1), for awake
 # times at tt that bracket the least one within 5 mV, and for that awake time
-# at ss_cold and ff_hot. Two runs go at once. A failed run fails the target
+# at ss_cold and ff_hot. DUTY_JOBS runs go at once, two unless set; each run
+# takes 30 to 80 minutes and 0.7 GB. A failed run fails the target
 # once the record is written.
 DUTY_RUNS := tt:2 tt:5 tt:8 tt:9 tt:10 ss_cold:9 ff_hot:9
 DUTY_DIR  := build/signoff/duty-cycle
+DUTY_JOBS ?= 2
 
 .PHONY: duty-cycle
 duty-cycle: build
 	@rm -rf $(DUTY_DIR); mkdir -p doc/runs $(DUTY_DIR)
-	@echo $(DUTY_RUNS) | tr ' ' '\n' | OMP_NUM_THREADS=1 xargs -P 2 -I RUN sh -c ' \
+	@echo $(DUTY_RUNS) | tr ' ' '\n' | OMP_NUM_THREADS=1 xargs -P $(DUTY_JOBS) -I RUN sh -c ' \
 	  name=$$(echo $$1 | tr : -); \
 	  signoff sim signoff/pocna.toml duty --corner $${1%%:*} --samples 0 --at awake_ms=$${1#*:} \
 	    --out $(DUTY_DIR)/$$name > $(DUTY_DIR)/$$name.log 2>&1; \
