@@ -154,7 +154,7 @@ settling: build
 # VCM - VPR after 25 cycles of 2 ms asleep (design review H1), for awake
 # times at tt that bracket the least one within 5 mV, and for that awake time
 # at ss_cold and ff_hot. DUTY_JOBS runs go at once, two unless set; each run
-# takes 30 to 80 minutes and 0.7 GB. A failed run fails the target
+# takes tens of minutes and about 0.7 GB. A failed run fails the target
 # once the record is written.
 DUTY_RUNS := tt:2 tt:5 tt:8 tt:9 tt:10 ss_cold:9 ff_hot:9
 DUTY_DIR  := build/signoff/duty-cycle
