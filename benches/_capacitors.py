@@ -15,7 +15,7 @@ def capacitors_between(devices, first, second):
     for name, nodes, model, parameters in devices:
         if model != MIM or sorted(nodes) != sorted((first, second)):
             continue
-        # A multiplier would need the model's own rules; none is drawn
+        # The array is drawn as single devices, so a multiplier fails the read
         for key in ("m", "mult", "mf"):
             if key in parameters and parameters[key] not in ("1", "1.0"):
                 raise MeasurementError(f"capacitor {name} has {key}={parameters[key]}")
