@@ -59,3 +59,9 @@ def test_failing_deck_fails(tmp_path):
     groups = [capacitors_between(devices("core_capacitors.spice"), "inp", "xp")]
     with pytest.raises(MeasurementError, match="failed"):
         capacitance(".include missing_models.spice", groups, tmp_path, "test")
+
+
+def test_multiplier_fails():
+    device = ("x0", ["xp", "inp"], "sky130_fd_pr__cap_mim_m3_1", {"w": "10", "l": "10", "m": "2"})
+    with pytest.raises(MeasurementError, match="m=2"):
+        capacitors_between([device], "inp", "xp")
