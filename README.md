@@ -80,7 +80,7 @@ The self-checking testbench and the reset test of rtl/pocna_wake.sv run in Icaru
 
 ### Crossings
 
-`make crossings` runs the ac, supply, loop and startup benches with the extracted core at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-25 every row was met at every crossing. The least gain was 40.94 dB and the least upper corner 16.8 kHz, both at ff with high res and cap, and the least common-mode phase margin was 54.1 degrees at ss, 1.98 V, 0 C (doc/runs/crossings.txt).
+`make crossings` runs the ac, supply, loop, startup and trim benches with the extracted core at the crossings of the ranges, which signoff/crossings/crossings.toml adds as corners: ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, and each process with the other extreme of res and cap. In its run of 2026-12-25 every row was met at every crossing. The least gain was 41.09 dB and the least upper corner 20.9 kHz, both at ff with high res and cap, the least common-mode phase margin was 53.0 degrees at ss with low res and cap, and the highest noise estimate was 6.79 uVrms at ff, 1.62 V, 70 C (doc/runs/crossings.txt).
 
 ## Use
 
