@@ -264,8 +264,9 @@ area are missed and listed in signoff/pending.
 4 Typical curves
 ================
 
-The curves below are drawn by ``make curves`` (doc/plots.py) from the CI run
-of 2026-12-25 and, for the record, from ``make record``.
+The curves below are drawn by ``make curves`` (doc/plots.py) from the
+sign-off run of 2026-12-25, with the trim bench's mismatch samples from its
+rerun, and, for the record, from ``make record``.
 
 .. image:: response.png
 
@@ -275,8 +276,8 @@ and falls to -3 dB at 24.3 to 25.6 kHz over the three corners.
 .. image:: trim.png
 
 fHP rises with the trim code at every corner. The right panel gives fHP at
-code 4 and at the code nearest 1 Hz for the three corners and the ten
-mismatch samples at tt.
+code 4 and at the code nearest 1 Hz for the three corners, ff at 1.62 V and
+the ten mismatch samples at tt.
 
 .. image:: noise.png
 
@@ -358,7 +359,7 @@ The following limits of use apply.
   A 10 s sleep ends 13.7 mV off, mostly through the drain of the LVT device
   MRD on VPR.
 * With sleeps of 2 ms the channel must stay awake for at least 8 ms per
-  cycle. After 25 such cycles with 9 ms awake VCM - VPR is 4.5 mV off at tt,
+  cycle. After 25 such cycles with 9 ms awake VCM - VPR is 4.4 mV off at tt,
   3.7 mV at ss_cold and 2.6 mV at ff_hot, and 4.6 mV at tt with 8 ms awake
   (``make duty-cycle``, doc/runs/duty-cycle.txt, 2026-12-25). Each release
   leaves a residual that the awake loop removes slowly, so with 2 ms awake
@@ -489,10 +490,10 @@ ff_hot  0.045 dB    24.06 / 24.26   1.073 / 1.020   4.01 / 3.92 uV    6.77 uV
 ``make record`` (doc/runs/record.txt, 2026-12-25, tt) records 10 s of a seeded
 neural-like signal through the model: a local field potential of 100 uV peak
 and 141 spikes of 80 uV, with a 50 mV electrode offset step at 5 s. After the
-step the output swings to +1.10 V and -0.20 V within 50 us and is back within
-0.1 V after 48 ms. The same step on the transistors over 20 ms gives +1.20 V
-and -0.96 V and ends at -0.157 V, against -0.133 V for the model, an rms
-difference of 62 mV over the 20 ms. The model's negative swing after the step
+step the output swings to +1.10 V and -0.14 V within 50 us and is back within
+0.1 V after 28 ms. The same step on the transistors over 20 ms gives +1.22 V
+and -0.95 V and ends at -0.153 V, against -0.113 V for the model, an rms
+difference of 76 mV over the 20 ms. The model's negative swing after the step
 is far smaller than the transistors', so its large-signal limits describe the
 OTA's small output branches poorly, and the record is good for the recovery
 time rather than for the first 2 ms after a step.

@@ -70,7 +70,7 @@ The goal is 5 mV. The first wake after power-up takes seconds, because the DAC c
 
 ### Model and record
 
-The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the run of 2026-12-25 its 1 kHz gain was within 0.020 to 0.045 dB of the transistors, its fLP within 1.0 %, and its plain noise at most 2.2 % above theirs, with a worst density error of +2.9 % from 10 Hz to 10 kHz (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt, 2026-12-25) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 48 ms after the step, and the model ends the 20 ms at -0.133 V against -0.157 V for the transistors. The model's negative swing just after the step is far smaller than the transistors' (-0.19 V against -0.96 V).
+The Verilog-A model model/pocna_channel.va takes its parameters at each corner from block runs of the OTA with its CMFB and bias, the pseudo-resistor pair, the gate bias at every code and the capacitors of the extracted core, and the model bench then runs the model and the channel on the same electrodes and loads. In the run of 2026-12-25 its 1 kHz gain was within 0.020 to 0.045 dB of the transistors, its fLP within 1.0 %, and its plain noise at most 2.2 % above theirs, with a worst density error of +2.9 % from 10 Hz to 10 kHz (doc/datasheet.rst, section 7). `make record` (doc/runs/record.txt, 2026-12-25) records 10 s of a seeded neural-like signal through the model with a 50 mV electrode step at 5 s, and compares the 20 ms after the same step with a transistor transient: the output is within 0.1 V again 28 ms after the step, and the model ends the 20 ms at -0.113 V against -0.153 V for the transistors. The model's negative swing just after the step is far smaller than the transistors' (-0.15 V against -0.95 V).
 
 ![The 10 s record and the step](doc/record.png)
 
