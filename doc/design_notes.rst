@@ -124,17 +124,17 @@ for the first build's OTA.
   the estimate there read 6.86 uV where it is 7.20 uV (``signoff sim`` of
   the trim bench at ff_hot, extracted core, 2026-12-25). Counting the tee
   pair and the junctions on T as well gives 7.22 uV, and 7.10 uV at ff,
-  1.62 V, 70 C. Cause: at 70 C with C1 low, the
-  feedback pair's channel noise alone is 5.2 uV when fHP is held near 1 Hz,
-  which leaves 4.7 uV for the OTA, the electrodes and the junctions on X,
-  and they summed 5.0 uV. Fix: the bench reads C1, C2, C3 and C4 of the
-  simulated array at the corner, and the input pair's well is tied to VDD
-  in place of the tail. The reverse-biased well takes the pair's gate
-  capacitance at ff_hot from 0.87 to 0.61 pF and its gm from 181 to 201 uS,
-  so the OTA's noise gain (C1 + C2 + Cin)/C1 falls from about 1.56 to 1.44 and
-  .noise on the extracted core from 4.53 to 3.92 uV. The estimate at ff_hot
-  is then 6.85 uV and at ff, 1.62 V, 6.79 uV. The tail rises to 1.18 V at
-  ss_cold, which leaves the tail source 0.28 V against 0.10 V of VDSsat.
+  1.62 V, 70 C. Cause: at 70 C with C1 low, the feedback pair's channel
+  noise alone is 5.2 uV when fHP is held near 1 Hz, which leaves 4.7 uV for
+  the OTA, the electrodes and the junctions on X, and they summed 5.0 uV.
+  Fix: the bench reads C1, C2, C3 and C4 of the simulated array at the
+  corner, and the input pair's well is tied to VDD in place of the tail. The
+  reverse-biased well takes the pair's gate capacitance at ff_hot from
+  0.87 to 0.61 pF and its gm from 181 to 201 uS, so the OTA's noise gain
+  (C1 + C2 + Cin)/C1 falls from about 1.56 to 1.44 and .noise on the
+  extracted core from 4.53 to 3.92 uV. The estimate at ff_hot is then 6.85
+  uV and at ff, 1.62 V, 6.79 uV. The tail rises to 1.18 V at ss_cold, which
+  leaves the tail source 0.28 V against 0.10 V of VDSsat.
 * **Sink degeneration again.** Two further attempts at the sinks' noise,
   both on the schematic with the pair's well at VDD, were left out. R1 and
   R2 1.4 times longer alone put the output common mode 30 mV above VCM at
