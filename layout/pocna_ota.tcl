@@ -11,7 +11,8 @@ set TIE_NEAR 1        ;# ring ties run to the side of their trunk
 # From the bottom: the PMOS current sources and the PMOS cascodes in VDD
 # wells, the NMOS cascodes and sinks in one substrate ring, and the input pair
 # on top in a VDD well of its own, so that its gates face the capacitor array.
-# Its ring meets the top rail. The fold nodes run from the pair into the NMOS rows just below it.
+# Its ring meets the top rail. The fold nodes run from the pair into the NMOS
+# rows just below it.
 #
 # The pair is two rows that face each other with their gate contacts, and the
 # two input lines run between them. XP leaves on the left and XN on the right
