@@ -14,5 +14,6 @@ __all__ = [
     "BandpassFit", "Corners", "Gain", "HarmonicFit", "MeasurementError", "Pick", "Tone",
     "WrData", "WrdataError", "bandpass_response", "baseline_error", "corner_frequencies",
     "edge_frequency", "fit_bandpass", "fit_harmonics", "fit_tone", "gain", "gain_db",
-    "nearest", "nearest_keeping", "read_wrdata", "read_wrdata_blocks", "settling_time", "thd_percent", "worst",
+    "nearest", "nearest_keeping", "read_wrdata", "read_wrdata_blocks", "settling_time",
+    "thd_percent", "worst",
 ]

@@ -262,12 +262,12 @@ T {M2, M3  9 uA each in weak inversion, gm 216 uS and 0.64 pF of gate at tt.
         The output branches need only nA of slew, so the tail takes 18 of
         the 20 uA and the sink and top noise fall as 1/gm1^2.
         W = 900 at L = 0.45: the flicker falls with area, but the gate adds
-        to (C1 + C2 + Cin)/C1, so L = 0.9 or W = 1200 read higher at ff_hot.
-        L = 0.45 for the fold node resistance.
+        to (C1 + C2 + Cin)/C1, so L = 0.9 or W = 1200 read higher at ff_hot
+        with the well on the tail. L = 0.45 for the fold node resistance.
         Well at VDD, not at the tail: the reverse-biased well cuts the gate
-        to body capacitance by a quarter and raises gm/ID by a tenth (0.84 pF
-        and 207 uS with the well on the tail). The tail then sits at 1.18 V
-        at ss, 1.62 V, 0 C, which leaves M1 0.28 V} 380 0 0 0 0.2 0.2 {}
+        capacitance by a quarter and raises gm by 4 % at tt and 11 % at
+        ff_hot (0.84 pF and 207 uS at tt with the well on the tail). The tail
+        then sits at 1.18 V at ss, 1.62 V, 0 C, which leaves M1 0.28 V} 380 0 0 0 0.2 0.2 {}
 T {Top sources, cascodes and folded sinks} 1200 -560 0 0 0.4 0.4 {}
 T {P side, the N side mirrors it} 1200 -520 0 0 0.2 0.2 {}
 N 1320 -360 1320 -310 {lab=topsrcp}
