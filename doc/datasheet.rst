@@ -178,19 +178,19 @@ with fixed seeds.
      - ff_hot
      - extracted core
      - met
-   * - THD, 8 mVpp at 1 kHz (stretch)
+   * - THD, 8 mVpp at 1 kHz, default code 4 (stretch)
      - at most 1 %
      - 4.33 %
      - ss_cold
      - extracted core
      - missed
-   * - Active supply current
+   * - Active supply current, VDD pin; the host's 1 uA into IBIAS is not in it
      - at most 24 uA
      - 22.68 uA
      - tt
      - extracted core
      - met
-   * - Power-down supply current
+   * - Power-down supply current, VDD pin; the host's 1 uA into IBIAS, which must keep flowing through power-down, is not in it
      - at most 50 nA
      - 0.33 nA
      - ff_hot
@@ -260,6 +260,24 @@ with fixed seeds.
 The noise row is met at every corner and at ff, 1.62 V, 70 C. Its make-up
 at ff_hot is given in section 6. The stretch rows for typical noise, THD and
 area are missed and listed in signoff/pending.
+
+The sleep current of an array of channels is the power-down row plus the
+1 uA into IBIAS of each channel.
+
+The THD row runs at the default code 4. THD rises with the code, because the
+feedback pseudo-resistor conducts more, so at the code nearest 1 Hz, where
+the channel is used after trim, it is higher and misses 1 % at tt as well.
+The figures below come from the thd bench with its trim pins set to the
+corner's trimmed code (ngspice on copies of the sign-off run's decks,
+extracted core, 2026-12-25).
+
+======= ============ ============== ============
+Corner  THD, code 4  Trimmed code   THD there
+======= ============ ============== ============
+tt      0.85 %       6              1.15 %
+ss_cold 4.33 %       8              5.39 %
+ff_hot  0.62 %       6              0.71 %
+======= ============ ============== ============
 
 4 Typical curves
 ================
@@ -429,14 +447,17 @@ Temperature Input noise
 70 C        6.43 uVrms
 =========== ================
 
-When fast-settle opens, the charge on X is sampled. Its kT/C on about
-3.2 pF appears at the output as about 8 mV rms differential (70 uV referred to
-the input), a random baseline offset that the noiseless transient cannot
-show. The input present at the fast-settle edge is frozen on C1 as well and
-moves the baseline by 115 times that sample. The wake bench therefore crosses
-zero at the edge. With the sine started at release instead, the baseline
-error is 32.3 mV at tt (``make wake-release``, doc/runs/wake-release.txt,
-2026-12-25).
+When fast-settle opens, the charge on X is sampled. Its kT/C on about 3.2 pF
+appears at the output as about 8 mV rms differential (70 uV referred to the
+input). This counts the switches' kT/C alone. The OTA's noise through the
+closed switches is frozen at the same edge and is not in it, so the random
+baseline is larger. The baseline rows of section 3 hold in the noiseless
+transient, which shows neither term; on silicon a wake-up can leave a random
+baseline above 10 mV. The input present at the fast-settle edge is frozen on
+C1 as well and moves the baseline by 115 times that sample. The wake bench
+therefore crosses zero at the edge. With the sine started at release instead,
+the baseline error is 32.3 mV at tt (``make wake-release``,
+doc/runs/wake-release.txt, 2026-12-25).
 
 7 Verilog-A model
 =================
@@ -530,7 +551,9 @@ the sum of the two, 108,445 um2.
   flow's ``make lvs`` fails as installed.
 * No simulation shows gate or MIM leakage on the held nodes, because the
   kit's models leave both out.
-* kT/C at the fast-settle edge is a hand estimate; no noise transient was run.
+* The random baseline at the fast-settle edge has a hand estimate of the
+  switches' kT/C only; the OTA's noise frozen at the same edge was not
+  estimated, and no noise transient was run.
 * The model's temperature laws come from two temperatures per corner, and its
   pseudo-resistor law is fitted at one code. VCM in power-down is not in the
   model.

@@ -101,11 +101,14 @@ The findings are listed in the table below.
        baseline by 115 times that sample.
      - Blocks wake_baseline unless the stimulus is defined
      - The wake bench releases pd on a clock edge and its sine crosses zero at
-       the fast-settle edge. kT/C on 3.2 pF (about 8 mV rms in silicon) is
-       stated in the datasheet.
+       the fast-settle edge. The switches' kT/C on 3.2 pF (about 8 mV rms in
+       silicon) is stated in the datasheet; the OTA's noise frozen at the
+       same edge adds to it and was not estimated, so a wake-up on silicon
+       can leave a random baseline above 10 mV.
      - wake bench; ``make wake-release`` records the run with the sine started
-       at release in doc/runs/wake-release.txt: baseline error 31.2 mV
-       against 10 mV at tt, as this finding predicts
+       at release in doc/runs/wake-release.txt: baseline error 32.3 mV
+       against 10 mV at tt, as this finding predicts; the random baseline is
+       listed as review_wake_random_baseline in signoff/pending
    * - R8
      - VPR parked at VCM settles for seconds after power-down.
      - Degrades wake-up, no row sees it

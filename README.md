@@ -35,9 +35,9 @@ Every figure in the table below is from one run of `signoff run signoff/pocna.to
 | Baseline after release | at most 10 mV | 0.057 mV | ff_hot | 0.019 to 0.057 | extracted core | met |
 | Baseline after release, mismatch | at most 10 mV | 1.10 mV | tt sample 2 | 0.52 to 1.10 | extracted core | met |
 | Gain after release against AC | at most 0.5 dB | 0.006 dB | ff_hot | 0.003 to 0.006 | extracted core | met |
-| THD, 8 mVpp at 1 kHz (stretch) | at most 1 % | 4.33 % | ss_cold | 0.62 to 4.33 | extracted core | missed |
-| Active supply current of the channel; the host's 1 uA bias current is not in it | at most 24 uA | 22.68 uA | tt | | extracted core | met |
-| Power-down supply current | at most 50 nA | 0.33 nA | ff_hot | | extracted core | met |
+| THD, 8 mVpp at 1 kHz, default code 4 (stretch) | at most 1 % | 4.33 % | ss_cold | 0.62 to 4.33 | extracted core | missed |
+| Active supply current, VDD pin; the host's 1 uA into IBIAS is not in it | at most 24 uA | 22.68 uA | tt | | extracted core | met |
+| Power-down supply current, VDD pin; the host's 1 uA into IBIAS, which must keep flowing through power-down, is not in it | at most 50 nA | 0.33 nA | ff_hot | | extracted core | met |
 | Differential phase margin | at least 60 deg | 91.0 deg | ss_cold | 91.0 to 92.1 | schematic | met |
 | Common-mode phase margin | at least 45 deg | 53.5 deg | tt | 53.5 to 53.6 | schematic | met |
 | Output common mode 0.5 ms after a supply ramp | at most 20 mV | 1.25 mV | ff_hot | 0.32 to 1.25 | extracted core | met |
@@ -48,7 +48,7 @@ Every figure in the table below is from one run of `signoff run signoff/pocna.to
 | Sequencer setup slack, slow and fast, 5 % derate | at least 0 ns | 5998.1 ns | flow | | routed sequencer | met |
 | Sequencer hold slack, slow and fast, 5 % derate | at least 0 ns | 0.203 ns | flow | | routed sequencer | met |
 
-The noise is met at every corner and at ff, 1.62 V, 70 C. At ff_hot the 6.85 uVrms are .noise of the OTA and electrodes (3.92 uV), the shot noise of the junctions on X and T (2.15 uV, from 18.9 fS of thick-oxide p+ on each X) and the pseudo-resistors' channel noise (5.19 uV), which the trim bench adds because .noise gives junctions no shot noise and the kit's model gives the pseudo-resistors only a small part of theirs (design review L2 and N1). Both added terms are referred to the input through C1 of the simulated capacitor array at the corner, which is 1.99 pF at ff_hot, the kit's low MIM corner (design review N7). The input pair's well is tied to VDD, which keeps its gate capacitance and with it the OTA's share of the noise low enough for that corner. `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-25): 5.59, 5.66, 6.01 and 6.43 uVrms at 27, 37, 50 and 70 C. THD is a stretch row and misses for the cause given in the design notes. At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
+The noise is met at every corner and at ff, 1.62 V, 70 C. At ff_hot the 6.85 uVrms are .noise of the OTA and electrodes (3.92 uV), the shot noise of the junctions on X and T (2.15 uV, from 18.9 fS of thick-oxide p+ on each X) and the pseudo-resistors' channel noise (5.19 uV), which the trim bench adds because .noise gives junctions no shot noise and the kit's model gives the pseudo-resistors only a small part of theirs (design review L2 and N1). Both added terms are referred to the input through C1 of the simulated capacitor array at the corner, which is 1.99 pF at ff_hot, the kit's low MIM corner (design review N7). The input pair's well is tied to VDD, which keeps its gate capacitance and with it the OTA's share of the noise low enough for that corner. `make noise-temperature` gives the estimate at tt process and 1.8 V against temperature (doc/runs/noise-temperature.txt, 2026-12-25): 5.59, 5.66, 6.01 and 6.43 uVrms at 27, 37, 50 and 70 C. THD is a stretch row, run at the default code 4, and misses for the cause given in the design notes. THD rises with the code, so at the code nearest 1 Hz, where the channel is used after trim, it is higher and misses 1 % at tt as well: 1.15 % at tt and 0.71 % at ff_hot with code 6, 5.39 % at ss_cold with code 8 (thd bench with its trim pins set to that code, ngspice on copies of the sign-off run's decks, extracted core, 2026-12-25). At ff_hot the junctions on the replica's path add up to 68 % of the DAC current at code 0, though the net DAC scaling error is 3.9 % (doc/runs/vpr-leakage-attempts.txt), which is on the pending list.
 
 ### Drawn core
 
@@ -66,7 +66,7 @@ In power-down the host's bias current flows through a copy of the VCM diode, so 
 | ss_cold | -1.08 mV | -2.60 mV | 4.34 s |
 | ff_hot | -0.37 mV | -2.06 mV | 0.96 s |
 
-The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 8 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, 2026-12-25). The wake rows are signed off with settle = 8 at 100 kHz. A shorter setting is not recommended, because the loop through the closed fast-settle switches rings for tens of microseconds after en rises at ss_cold, and a hold of 40 us leaves 5.1 mV of baseline there (design review W2).
+The goal is 5 mV. The first wake after power-up takes seconds, because the DAC charges the hold capacitor at its sub-pA current. A trim code changed during power-down settles about 0.3 s after the next release, and at ff_hot the hold keeps VCM - VPR within 5 mV for sleeps up to about 3 s (design review H4). With 2 ms sleeps the channel must stay awake at least 8 ms per cycle to stay within 5 mV over 25 cycles (`make duty-cycle`, doc/runs/duty-cycle.txt, 2026-12-25). The baseline rows hold in the noiseless transient; on silicon the noise frozen on X when fast-settle opens can leave a random baseline above 10 mV (datasheet, section 6). The wake rows are signed off with settle = 8 at 100 kHz. A shorter setting is not recommended, because the loop through the closed fast-settle switches rings for tens of microseconds after en rises at ss_cold, and a hold of 40 us leaves 5.1 mV of baseline there (design review W2).
 
 ### Model and record
 
